@@ -1,0 +1,2 @@
+def lcfff_x1(circuit):
+    raise NotImplementedError

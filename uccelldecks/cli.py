@@ -1,0 +1,28 @@
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="uccelldecks")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="draw the cells and write their GDS and LEF")
+    build.add_argument("--cells", default="core", help="core, next, all or cell names separated by commas")
+    build.add_argument("--out", default="build", help="folder for GDS, .mag and logs")
+
+    check = commands.add_parser("check", help="run a deck")
+    check.add_argument("deck", choices=["island"])
+    check.add_argument("rest", nargs=argparse.REMAINDER)
+
+    args = parser.parse_args(argv)
+    if args.command == "build":
+        from uccelldecks.layout.build import build_cells
+        return build_cells(args.cells, args.out)
+    if args.deck == "island":
+        from uccelldecks import island
+        return island.main(args.rest)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
