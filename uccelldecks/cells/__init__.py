@@ -6,6 +6,6 @@ FAMILIES = {
 }
 
 RELEASES = {
-    "core": ["uc_pgen2_x1", "uc_lcfff_x1", "uc_lcsa_x1"],
-    "next": ["uc_lcfff_x2", "uc_lcmux2_x1", "uc_lcmux2_x2", "uc_lcebufn_x2", "uc_lcebufn_x4", "uc_lsup_x1"],
+    "core": ["uc_pgen2_x1", "uc_lcfff_x1"],
+    "next": [],
 }

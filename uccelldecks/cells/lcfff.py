@@ -1,2 +1,117 @@
+from uccelldecks.layout.canvas import (CONTACT, CONTACT_ENCLOSURE, CONTACT_TO_GATE, ISLAND_WINDOW, POLY_CLEAR, VDDL_RAIL,
+                                       WELL_SPACE, Canvas, LayoutError)
+from uccelldecks.layout.router import Router
+
+SPREAD = 100
+WELL_MARGIN = 310
+ISLAND_EDGE = 2180
+TAP_SPACE = 210
+TAP_WIDTH = 300
+TAP_ENCLOSURE = 240
+ABOVE = 2160
+STACK_OFFSET = 300
+ACTIV_SPACE = 210
+DROP_OFFSET = 400
+CHANNEL_CONTACT = 230
+STACK_CONTACTS = {"MN2": -90, "MN3": 85, "MN5": 90}
+STACK_SPREAD = 160
+
+
+def end_region():
+    return CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE + SPREAD
+
+
 def lcfff_x1(circuit):
-    raise NotImplementedError
+    canvas = Canvas(circuit, sites=28)
+    spread = {"*": SPREAD}
+
+    # the island sits at the left window edge, with the input inverter's NMOS beside it
+    canvas.strip("n", 200, 480, ["VSS", "MN10", "db"], spread)
+    x0 = ISLAND_EDGE
+    low, high = ISLAND_WINDOW
+    tap = x0 + TAP_ENCLOSURE + TAP_WIDTH // 2
+    island_pmos = canvas.strip("pl", tap + TAP_WIDTH // 2 + TAP_SPACE, high - WELL_MARGIN, ["VDDL", "MP10", "db"], spread)
+    x1 = island_pmos.right + WELL_MARGIN
+    canvas.frame(island=(x0, x1))
+    tap_y = (low + high) // 2
+    canvas.island_tap(tap, tap_y)
+
+    # VDDL from the island tie and the PMOS source to the Metal3 rail, left of the island
+    source, (bottom, top) = island_pmos.column("VDDL")
+    rail = (VDDL_RAIL[0] + VDDL_RAIL[1]) // 2
+    stack = x0 - STACK_OFFSET
+    canvas.m1("VDDL", [(source, tap_y), (stack, tap_y), (stack, rail)])
+    canvas.via1("VDDL", stack, rail, along="square")
+    canvas.via2("VDDL", stack, rail)
+    canvas.add("m2", (stack - 145, rail - 260, stack + 145, rail + 260), "VDDL")
+
+    # NMOS above the island, with MN1 on the gate line of the island PMOS
+    devices = ["x", "MN2", "n1", "MN1", "n2", "MN3", "VSS", "MN4", "n3", "MN5", "s"]
+    trial = canvas.strip("n", 0, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, draw=False)
+    start = island_pmos.gates["MP10"][0] - trial.gates["MN1"][0]
+    above = canvas.strip("n", start, ABOVE, devices, {**spread, "MN3": STACK_SPREAD})
+    if start < stack + 600 or above.right > x1 + WELL_SPACE - WELL_MARGIN:
+        raise LayoutError(f"NMOS above the island span {start} to {above.right}, outside the island section")
+
+    # the stack's VSS leaves on Metal2 past the island and drops to the rail
+    ground, (bottom, top) = above.column("VSS")
+    level = (bottom + top) // 2
+    drop = above.right + DROP_OFFSET
+    canvas.via1("VSS", ground, level, along="y")
+    canvas.m2("VSS", [(ground, level), (drop, level)])
+    canvas.via1("VSS", drop, level, along="square")
+    canvas.m1("VSS", [(drop, level), (drop, 0)])
+
+    # VDDH section, the storage inverters under their PMOS
+    begin = x1 + WELL_SPACE + WELL_MARGIN
+    precharge = canvas.strip("p", begin, 3300, ["VDD", "MP1", "x", "MP2", "VDD", "MP4", "x"], spread)
+    chain = canvas.strip("p", precharge.right + ACTIV_SPACE, 3300, ["VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"], spread)
+    canvas.strip("n", chain.gates["MP6"][0] - end_region(), 480, ["s", "MN7", "VSS", "MN6", "qb"], spread)
+    output = canvas.strip("p", chain.right + ACTIV_SPACE, 3300, ["VDD", "MP7", "Q"], spread)
+    canvas.strip("n", chain.right + ACTIV_SPACE, 480, ["VSS", "MN8", "Q"], spread)
+    if output.right + 200 > canvas.width:
+        raise LayoutError(f"cell needs {output.right + 200} nm, more than {canvas.width}")
+    canvas.tie(*[strip for strip in canvas.strips if strip is not above])
+
+    # gates
+    for upper, lower in (("MP5", "MN6"), ("MP6", "MN7"), ("MP7", "MN8"), ("MN1", "MP10")):
+        canvas.join_gates(upper, lower)
+    for device in ("MN10", "MN6", "MN7", "MN8", "MP1", "MP2", "MP4", "MP3"):
+        canvas.gate_contact(device)
+
+    # stack contacts above the NMOS step away from the neighbouring gate's poly end
+    for device, dx in STACK_CONTACTS.items():
+        canvas.gate_contact(device, dx=dx)
+
+    # MN1 and MN4 take their contacts low enough to clear the poly ends of their neighbours
+    channel = high - WELL_MARGIN + CHANNEL_CONTACT
+    canvas.gate_contact("MN1", y=channel)
+    canvas.gate_contact("MN4", y=channel, dx=60)
+
+    # db runs from the island drain under the channel to MN4's contact
+    drain, (bottom, top) = island_pmos.column("db")
+    gate = canvas.gate_x("MN4")[0] + 60
+    middle = (bottom + top) // 2
+    canvas.m1("db", [(drain, middle), (gate, middle), (gate, channel)])
+
+    # P joins its two gates over MN3's contact on Metal2
+    ends = []
+    for device in ("MN2", "MN5"):
+        x, strip = canvas.gate_x(device)
+        y = strip.bottom_top(strip.gates[device][2])[1] + POLY_CLEAR
+        canvas.via1("P", x + STACK_CONTACTS[device], y, along="square")
+        ends.append((x + STACK_CONTACTS[device], y))
+    canvas.m2("P", ends)
+
+    # pins
+    for device, net in (("MN10", "D"), ("MN2", "P")):
+        x, strip = canvas.gate_x(device)
+        x += STACK_CONTACTS.get(device, 0)
+        width = strip.gates[device][2]
+        y = strip.bottom_top(width)[1] + POLY_CLEAR
+        canvas.pin(net, (x - 150, y - 150, x + 150, y + 150))
+    x, (bottom, top) = canvas.strips[-1].column("Q")
+    canvas.pin("Q", (x - 80, bottom + 70, x + 80, top - 70))
+
+    Router(canvas).route_all(["s", "qb", "D", "x", "db", "Q"])
+    return canvas

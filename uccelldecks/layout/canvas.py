@@ -24,12 +24,16 @@ CONTACT_TO_GATE = 110
 GATE_SPACE = 180
 GATE_ENDCAP = 180
 POLY_PAD = 300
-POLY_CLEAR = 280
+POLY_CLEAR = 350
+NMOS_CONTACT_ROW = 1400
+PMOS_CONTACT_ROW = 2200
 METAL1_ENDCAP = 50
 METAL1 = 160
 METAL2 = 200
 VIA = 200
 VIA_PAD = 290
+SQUARE_PAD = 290
+METAL1_AREA = 90000
 
 DIFFUSION = {"n": "ndiff", "p": "pdiff"}
 GATE = {"n": "nmos", "p": "pmos"}
@@ -136,7 +140,7 @@ class Canvas:
             raise LayoutError(f"empty {layer} box {box} in {self.name}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
 
-    def strip(self, kind, x, y, items, spread=None):
+    def strip(self, kind, x, y, items, spread=None, draw=True):
         devices = self.circuit.devices
         widths, lengths = {}, {}
         for index in range(1, len(items), 2):
@@ -155,6 +159,8 @@ class Canvas:
             contacted.append(bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
         flags = {index: contacted[index // 2] for index in range(0, len(items), 2)}
         strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {})
+        if not draw:
+            return strip
         self.strips.append(strip)
         diffusion, gate = DIFFUSION[strip.kind], GATE[strip.kind]
         for (left, right), height in strip.shapes:
@@ -198,7 +204,7 @@ class Canvas:
         net = self.gate_nets[device]
         cx = x + dx
         if y is None:
-            y = top + POLY_CLEAR if strip.kind == "n" else bottom - POLY_CLEAR
+            y = max(top + POLY_CLEAR, NMOS_CONTACT_ROW) if strip.kind == "n" else min(bottom - POLY_CLEAR, PMOS_CONTACT_ROW)
         if y > top:
             self.add("poly", (left, top, right, y))
         else:
@@ -240,7 +246,7 @@ class Canvas:
             self.add(layer, (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half), net)
 
     def via1(self, net, x, y, along="x"):
-        long, short = {"x": (VIA_PAD, 210), "y": (210, VIA_PAD), "square": (VIA_PAD, VIA_PAD)}[along]
+        long, short = {"x": (VIA_PAD, 210), "y": (210, VIA_PAD), "square": (SQUARE_PAD, SQUARE_PAD)}[along]
         self.add("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net)
         self.add("m1", (x - long // 2, y - short // 2, x + long // 2, y + short // 2), net)
         self.add("m2", (x - long // 2, y - short // 2, x + long // 2, y + short // 2), net)
@@ -266,6 +272,13 @@ class Canvas:
                         region.insert(db.Box(*shape.box))
                 closed = region.merged().sized(gap, gap, 6).sized(-gap, -gap, 6)
                 for polygon in closed.each():
+                    # a lone via pad on a one-contact column falls short of M1.d, so it is lengthened upwards
+                    if layer == "m1" and polygon.area() < METAL1_AREA:
+                        box = polygon.bbox()
+                        grown = db.Box(box.left, box.bottom, box.right, box.bottom + -(-METAL1_AREA // box.width()) + 10)
+                        polygon = db.Polygon(grown) if polygon.is_box() else polygon
+                        if not polygon.is_box():
+                            kept.append(Shape(layer, (grown.left, grown.bottom, grown.right, grown.top), net))
                     for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                         box = piece.bbox()
                         kept.append(Shape(layer, (box.left, box.bottom, box.right, box.top), net))
@@ -304,7 +317,7 @@ class Canvas:
             self.add("nwell", (notch[1], WELL_BOTTOM, right, WELL_STRIP), "VDD")
         self.add("nwell", (x0, y0, x1, y1), "VDDL")
 
-    def island_tap(self, x, y, height=300):
+    def island_tap(self, x, y, height=420):
         self.add("nsd", (x - 150, y - height // 2, x + 150, y + height // 2), "VDDL")
         self.add("nsc", (x - 80, y - 80, x + 80, y + 80), "VDDL")
         self.add("m1", (x - 80, y - 130, x + 80, y + 130), "VDDL")

@@ -13,13 +13,16 @@ VIA_PITCH = 410
 EDGE = 120
 STEP = {("m1", 0): 1, ("m1", 1): 3, ("m2", 0): 3, ("m2", 1): 1}
 VIA_COST = 600
+CROWD_REACH = 600
+CROWD_COST = 400
 LAYERS = ("m1", "m2")
 
 
 class RouteError(LayoutError):
-    def __init__(self, net, message):
+    def __init__(self, net, message, box=None):
         super().__init__(f"net {net}: {message}")
         self.net = net
+        self.box = box
 
 
 def _open(axis, low, high):
@@ -44,6 +47,7 @@ class Router:
         self.ys = np.array(sorted(ys))
         self.nx, self.ny = len(self.xs), len(self.ys)
         self.vias = []
+        self.crowded = []
 
     def _blocked(self, layer, net, reach):
         blocked = np.zeros((self.ny, self.nx), dtype=bool)
@@ -95,15 +99,18 @@ class Router:
             mask[j1:j2 + 1, i1:i2 + 1] = True
         return mask & legal
 
-    def _via_free(self):
+    def _via_free(self, net):
+        # vias of other nets are held apart by their pads' clearance, so only the net's own are checked here
         free = np.ones((self.ny, self.nx), dtype=bool)
-        for x, y in self.vias:
+        for owner, x, y in self.vias:
+            if owner != net:
+                continue
             i1, i2 = _open(self.xs, x - VIA_PITCH, x + VIA_PITCH)
             j1, j2 = _open(self.ys, y - VIA_PITCH, y + VIA_PITCH)
             free[j1:j2 + 1, i1:i2 + 1] = False
         return free
 
-    def route_all(self, nets, tries=12):
+    def route_all(self, nets, tries=24):
         start = len(self.canvas.shapes)
         order = list(nets)
         failure = None
@@ -114,18 +121,31 @@ class Router:
                 for net in order:
                     self.route(net)
                 return order
-            except LayoutError as error:
+            except RouteError as error:
                 failure = error
                 order.remove(error.net)
                 order.insert(0, error.net)
+                # other nets are charged for passing near the terminal that could not be reached
+                if error.box:
+                    self.crowded.append((error.net, error.box))
         raise failure
+
+    def _penalty(self, net):
+        penalty = np.zeros((self.ny, self.nx), dtype=np.int64)
+        for owner, (x1, y1, x2, y2) in self.crowded:
+            if owner == net:
+                continue
+            i1, i2 = _open(self.xs, x1 - CROWD_REACH, x2 + CROWD_REACH)
+            j1, j2 = _open(self.ys, y1 - CROWD_REACH, y2 + CROWD_REACH)
+            penalty[j1:j2 + 1, i1:i2 + 1] += CROWD_COST
+        return penalty
 
     def route(self, net):
         terminals = self._terminals(net)
         if len(terminals) < 2:
             return
         legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
-        via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free()
+        via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
                & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
         tree = self._points(terminals[0], legal["m1"])
         if not tree.any():
@@ -133,21 +153,21 @@ class Router:
         for terminal in terminals[1:]:
             target = self._points(terminal, legal["m1"])
             if not target.any():
-                raise RouteError(net, f"no legal point on the terminal at {terminal[0]}")
-            path = self._search(tree, target, legal, via)
+                raise RouteError(net, f"no legal point on the terminal at {terminal[0]}", terminal[0])
+            path = self._search(tree, target, legal, via, self._penalty(net))
             if path is None:
-                raise RouteError(net, f"no route to the terminal at {terminal[0]}")
+                raise RouteError(net, f"no route to the terminal at {terminal[0]}", terminal[0])
             self._draw(net, path)
             for layer, j, i in path:
                 if layer == 0:
                     tree[j, i] = True
             tree |= target
             legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
-            via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free()
+            via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
                    & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
             tree &= legal["m1"]
 
-    def _search(self, sources, targets, legal, via):
+    def _search(self, sources, targets, legal, via, penalty):
         tj, ti = np.nonzero(targets)
         xs, ys = self.xs, self.ys
         box = (xs[ti.min()], xs[ti.max()], ys[tj.min()], ys[tj.max()])
@@ -192,7 +212,7 @@ class Router:
             for (other, nj, ni), weight in steps:
                 if not (0 <= nj < self.ny and 0 <= ni < self.nx) or not masks[other][nj, ni]:
                     continue
-                total = spent + weight
+                total = spent + weight + int(penalty[nj, ni])
                 following = (other, nj, ni)
                 if total < cost.get(following, 1 << 60):
                     cost[following] = total
@@ -221,4 +241,4 @@ class Router:
             if index + 1 < len(runs):
                 x, y = points[-1]
                 self.canvas.via1(net, x, y, along="square")
-                self.vias.append((x, y))
+                self.vias.append((net, x, y))
