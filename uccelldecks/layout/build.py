@@ -54,7 +54,7 @@ def draw(name):
     return canvas
 
 
-def patch_select(canvas, source, target):
+def patch_implant(canvas, source, target):
     layout = db.Layout()
     layout.read(str(source))
     top = layout.cell(canvas.name)
@@ -82,11 +82,13 @@ def patch_select(canvas, source, target):
 def build_cell(name, out):
     canvas = draw(name)
     script = tcl(canvas)
-    (ROOT / "layout").mkdir(exist_ok=True)
-    (ROOT / "layout" / f"{name}.tcl").write_text(script)
+    for folder in ("layout", "lef", "mag", "gds"):
+        (Path(out) / folder).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "layout" / f"{name}.tcl").write_text(script)
     work = Path(out) / "mag"
-    work.mkdir(parents=True, exist_ok=True)
     (work / f"{name}.tcl").write_text(script)
+    if not os.environ.get("PDK_ROOT"):
+        raise LayoutError("PDK_ROOT is not set")
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     magic = shutil.which("magic")
     if magic is None:
@@ -97,11 +99,8 @@ def build_cell(name, out):
     written = work / f"{name}.gds"
     if run.returncode != 0 or not written.exists():
         raise LayoutError(f"magic failed on {name}, see {work / (name + '.log')}")
-    gds = Path(out) / "gds"
-    gds.mkdir(parents=True, exist_ok=True)
-    patch_select(canvas, written, gds / f"{name}.gds")
-    (ROOT / "lef").mkdir(exist_ok=True)
-    (ROOT / "lef" / f"{name}.lef").write_text(lef.write(canvas))
+    patch_implant(canvas, written, Path(out) / "gds" / f"{name}.gds")
+    (Path(out) / "lef" / f"{name}.lef").write_text(lef.write(canvas))
     return canvas
 
 

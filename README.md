@@ -1,0 +1,28 @@
+# uccelldecks
+
+uccelldecks is a set of KLayout checks and a small standard-cell library for IHP SG13G2 designs that run part of their logic on a low supply VDDL beside the kit's 1.2 V supply VDDH. The cells are drawn from hand-written schematics by generated Magic Tcl and abut the kit's sg13g2_stdcell cells in the same rows. The design is described in the project's architecture document, and the review findings are tracked in doc/design_review.rst.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment and runs the library job: draws the cells, writes their GDS, LEF and Magic Tcl, and checks the VDDL island spacing |
+| `make test` | sets up, runs the unit tests, builds the library, checks the islands and runs `signoff run signoff/uccelldecks.toml` |
+
+Each step prints its wall time. `.ci/run` calls `make test` with an empty home folder.
+
+## Tools
+
+The project needs Python 3.11, GNU make, Magic, KLayout, ngspice and Netgen on the path, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, which `make test` prints at the end.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/ | CDL schematics and the domain intent, cells/domains.toml |
+| uccelldecks/ | the Python package: cell layout descriptions, the Magic Tcl writer and router, the LEF writer and the island check |
+| layout/, lef/ | generated Magic Tcl and LEF, committed |
+| benches/ | ngspice benches for signoff |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests and the scripts that draw their layouts |
+| doc/ | library and review documents |
