@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+This table follows the findings R1 to R19 of the review of the plan. It gives each finding's severity, the failing case, the fix the plan adopts, the test or run that covers it and whether that has been done.
+
+A closed finding names the run that closed it. That run is signoff 1.6c, started as ``signoff run signoff/uccelldecks.toml`` on GDS freshly built from the project's sources. An open finding names the part of the plan, in the order of the architecture, section Order of work, that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 22 14
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - test or run
+     - status
+   * - R1
+     - serious
+     - With D placed a quarter period before the clock edge, dq_ps measures the bench and not the cell, so the ratio to sg13g2_dfrbp_1 comes out about the same for any design.
+     - dq_ps is the least D-to-Q delay over the D arrival time, worst over data sense and clock edge. The quarter-period placement is kept for errors, power and fmax only.
+     - The dfrbp bench at typ gives dq_ps below a quarter period and within 5% of a second simulation (setup at the knee plus CLK to Q into 50 fF).
+     - Open. Characterisation and benches.
+   * - R2
+     - serious
+     - ORFS buffers ports by default on ihp-sg13g2, so every VDDL input port gets a VDDH kit buffer whose PMOS sees VDDL. Repair and clock tree synthesis can add more on the VDDL clock of uc_lcsa_x1. The block then converts nothing, and the domain fault sits in a kit cell.
+     - DONT_BUFFER_PORTS is set to 1. Every VDDL-swing net is dont_touch before placement, repair and clock tree synthesis, and the VDDL clock gets no clock tree. Every finding in a routed block gates, kit cells included.
+     - A query of the final database finds only ports and project pins on each VDDL net. The domains deck exits 0 on the block's final GDS and 1 on a copy built with port buffering on.
+     - Open. The block.
+   * - R3
+     - serious
+     - Liberty names pins and not transistors. A fault that puts D on the PMOS of the Qb inverter lands on the same pin as the intended MP1, so a deck reading Liberty either misses the fault or flags the clean cell. The mux fault has the same shape.
+     - The domain intent in cells/domains.toml names, per converter pin, how many VDDH PMOS gates it may reach and their W and L. One gate more than allowed is a D1 finding. Liberty's related_power_pin and is_level_shifter are written from the same file.
+     - The fault copy reports D1 at the Qb inverter while the clean cell exits 0. A case pair in tests/cases has one PMOS on a pin that allows one (clean) and two on it (finding).
+     - Open. The domains deck.
+   * - R4
+     - serious
+     - The kit-like pSD band spans the full cell width, so it covers the section above a VDDL island where the plan puts NMOS. Those devices become P+, drc (pSD.d, pSD.j) and lvs fail, and the island's cost estimate wrongly counts that section as usable.
+     - The pSD band is notched over the island from 1.80 um left of its left edge to the same distance right of its right edge, and the band's ends stay kit-like.
+     - uc_lcfff_x1, drawn with NMOS above its island, passes drc, lvs and abutment.
+     - Closed. In the signoff run named above, uc_lcfff_x1 with its pSD band notched over the island and NMOS above the island passes drc, lvs and abutment.
+   * - R5
+     - serious
+     - The rule for picking VDDL ("lowest passing step with one step below passing") contradicts itself. Its working reading never simulates the slow points or the low-VDDL points that the specification's rows judge, so those points lie below the last proven one.
+     - For each candidate v the sweep simulates typ at v and v - 0.05 V and slow at 0.9 v and 0.9 v - 0.05 V, for both flops at three temperatures. The typical VDDL is the lowest v at which all of them pass.
+     - A picker test on made-up pass and fail tables. The project's VDDL document tabulates the four points. ``signoff run --only spec`` passes errors_low_vddl at slow.
+     - Open. The VDDL sweep.
+   * - R6
+     - serious
+     - The VDDL-on-rail fault merges VDDL with the VDD rail, and KLayout names the merged net "VDD,VDDL". A lookup of net VDDL fails and the deck exits 2, which signoff does not count as a catch. ``--supplies VDDH,VDDL`` also names a net VDDH that no GDS has.
+     - Nets are resolved by their label sets, and a net with two supply labels is a D3 short that exits 1. Each ``--supplies`` item is DOMAIN or DOMAIN=NET, and the rail domain's net defaults to VDD.
+     - Cases with a VDDL strap touching the rail (exit 1, D3) and one ending below the rail band (clean). The kit library checked with ``--supplies VDDH,VDDL`` never exits 2.
+     - Open. The domains deck.
+   * - R7
+     - serious
+     - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
+     - Keepers are sized at ss, -40 C and the lowest VDDL. The lcfff and lcsa error rows and the pgen2 rows run at three temperatures at each corner.
+     - ``signoff run --only spec`` at all three temperatures, and a keeper bench printing a stack-to-keeper ratio above 1.2 at the sizing point.
+     - Open. Pulse generator and keeper sizing, covered by the pgen2 and lcfff_capture rows of signoff's spec check and by a keeper bench. Schematic benches for the sizing (pgen2, lcfff_capture, keeper) have been started and have no results yet.
+   * - R8
+     - serious
+     - The pulse after the falling clock edge peaked at only 85% of VDDH in the schematic trial. Widening the window to reach the specification's height takes the pulse from about 200 to 315 ps at typ and about 520 ps at slow, past the specification's width row, and fmax falls toward its floor because hold follows the pulse.
+     - MP8, MN8 and their drivers are sized for height, and the first inverter alone sets the width, with 10 fF of P wiring in the bench. If the paper's structure cannot meet both rows, a static XOR-type pulse generator replaces it and the choice is recorded in this table.
+     - The pgen2 bench on extracted netlists at slow gives height_pct of at least 90 and width_max_ps of at most 500 together, and lcfff fmax is at least 400 MHz.
+     - Open. Pulse generator and keeper sizing, as for R7.
+   * - R9
+     - serious (next release)
+     - With an island costing about 12 sites, uc_lsup_x1 comes to 17 sites (30.8 um2) against its goal of 30 um2, and uc_lcebufn_x2 to 21 sites against twice sg13g2_ebufn_2 (20 sites).
+     - uc_lsup_x1, uc_lcebufn and uc_lcmux2 make the input's complement without a VDDL PMOS where they can and then need no island. A cell that still needs one is measured against its goal and the miss is listed.
+     - area_um2 of the first drawn uc_lsup_x1 and uc_lcebufn_x2 from signoff's lvs check, against the goals.
+     - Open. The next release cells.
+   * - R10
+     - minor
+     - The energy row allowed 200 fJ a cycle, which is 20 uW at 100 MHz, while the power row allows 12 uW, so the energy row could never bind.
+     - lcfff_energy is 120 fJ a cycle.
+     - A test holds energy_fj times the clock rate to power_uw within 1%.
+     - Open. Characterisation and benches.
+   * - R11
+     - serious
+     - In a prototype block on the platform's 0.48 um Metal3 grid, a 0.30 um VDDL rail at each row centre blocked two of 7.9 tracks a row (25% of Metal3), because the row height is no multiple of the grid.
+     - The rail is 0.21 um wide, and the block lays Metal3 tracks at the LEF pitch of 0.42 um offset by half a pitch, so the rail takes one track of nine (11%). The prototype passed signoff's routed check both ways.
+     - The project's block document states the Metal3 capacity with and without the rails, from the global router's report.
+     - Open. The block.
+   * - R12
+     - serious
+     - A prototype cell's VDDL Metal2 strap ran down to the VSS edge, where the block's VSS via stacks put Metal2 pads beside the rail under each TopMetal1 strap. The router and KLayout DRC passed, and signoff's lvs found VDDL shorted to VSS where a converter sat under a strap.
+     - Metal2 inside a cell keeps 0.43 um from the top and bottom edges, and the abut deck checks it.
+     - An abut deck case just inside and just outside the keep-out, and a block run with the straps placed over converters that passes routed.
+     - Closed. The layout generator refuses Metal2 inside the keep-out, so both cells of the signoff run named above keep it. The abut deck's case comes with the abut deck, and the block run with the block.
+   * - R13
+     - serious
+     - Without dont_touch, remove_buffers deleted every converter of a prototype block, whose Liberty function Y = A reads as a buffer, and buffer_ports put a VDDH buffer on each VDDL port. With dont_touch, global_connect skipped those instances (ODB-0383) and left their supplies open.
+     - Converters carry is_level_shifter and dont_touch before floorplan. The PDN script clears dont_touch around global_connect and sets it again.
+     - The database query of R2, and a count of converter instances before and after the flow.
+     - Open. The block.
+   * - R14
+     - minor
+     - pdngen dropped a VDDL TopMetal1 strap without a warning when it fell 1.74 um from a VDD strap, and VDDL stayed fed through the ring only.
+     - A query of the final database counts the VDDL rails and straps against the rows and the plan.
+     - The same query in CI.
+     - Open. The block.
+   * - R15
+     - serious
+     - Clock tree synthesis disconnects every sink of a clock net and stops on a dont_touch instance (ODB-0370). With uc_lcfff_x1 and uc_lcsa_x1 dont_touch and clocks declared on P, the block stops at 4_1_cts, and the VDDL clock net fails in the same way.
+     - dont_touch is cleared on the project's flops around clock tree synthesis and set again after it. The VDDL clock net is kept out of clock tree synthesis.
+     - The block reaches 6_final with a uc_pgen2_x1 driving four uc_lcfff_x1, and the query of R2 still finds ports and project pins only.
+     - Open. The block.
+   * - R16
+     - serious
+     - On a routed block the deck had no way to know a port's domain. With port buffering on, lv_in[0] has no driver and no declaration, the buffer's output is VDDH, and the deck exits 0 on the very fault that R2 plants.
+     - block/domains.toml declares every port's domain and is read with ``--intent``. An undeclared input port that reaches a gate makes the deck exit 2.
+     - The buffered copy exits 1 with D1 at the sg13g2_buf, and the same copy without the declaration exits 2.
+     - Open. The domains deck.
+   * - R17
+     - serious
+     - A bisection on capture converges on the setup failure edge, where D-to-Q is 35 to 90 ps above its minimum, beyond the tolerance of R1's check. For the latch both ends of the range pass, and single-edge flops capture nothing on the falling edge.
+     - A golden-section search of eight evaluations finds the least D-to-Q over passing arrival times. The latch's D edge may cross into the pulse, and single-edge flops use the active edge only.
+     - The bench prints D-to-Q at the point found and 20 ps either side, and the point found is the least of the three.
+     - Open. Characterisation and benches.
+   * - R18
+     - serious
+     - Running rows that share one deck at each temperature reruns the fmax and dq searches too. That is about 5.3 min a run at 0.16 s a simulated ns and 63 min on one core for lcfff, lcsa and dfrbp, past the 25 minute budget of the signoff step.
+     - Capture rows move to their own benches (lcfff_capture, lcsa_capture), which alone run at three temperatures. The pattern is 16 cycles, fmax takes 10 bisection steps, and dq takes the search of R17 on short windows.
+     - Each CI step prints its wall time, and every bench at every corner and temperature finishes within 10 minutes on two cores.
+     - Open. Characterisation and benches.
+   * - R19
+     - minor
+     - The plan moved the swept VDDL into the lock, which the project cannot edit. The picker also judged uc_lcsa_x1 at low-VDDL points that no row judges, so the rival cell could set VDDL.
+     - The corners stay in the project's configuration, citing the project's VDDL document, until the specification is revised. The picker judges exactly the rows' points, with uc_lcsa_x1 at the typical and slow VDDL only.
+     - ``signoff run --only lock`` passes after the sweep, and a picker test where only an lcsa low-VDDL point fails.
+     - Open. The VDDL sweep.

@@ -1,0 +1,94 @@
+Cell library
+============
+
+The library's cells abut the kit's sg13g2_stdcell cells in the same rows. Their row conventions follow the architecture, section Row and supply conventions, and are given below as the layout generator builds them.
+
+How the cells are drawn
+-----------------------
+
+The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. A maze router on Metal1 and Metal2 connects the nets. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes.
+
+Row conventions
+---------------
+
+Coordinates are in the cell's own frame, with the origin at its lower left corner and W the cell width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - item
+     - as built
+   * - row height
+     - 3.78 um
+   * - cell width
+     - a whole number of CoreSite sites of 0.48 um
+   * - VSS rail
+     - Metal1 from y -0.22 to 0.22 um over the full width
+   * - VSS tap
+     - ptap strip with Activ from y -0.15 to 0.15 um, contacts at x = 0.16 um plus a whole number of sites
+   * - VDD rail (VDDH)
+     - Metal1 from y 3.56 to 4.00 um over the full width
+   * - VDD tap
+     - ntap strip under the VDD rail, with contacts at the same x positions as the VSS tap
+   * - VDDH NWell
+     - from y 1.75 to 4.17 um, reaching 0.24 um past each cell edge
+   * - pSD band
+     - a kit-like band from (-0.07, 1.76) to (W + 0.07, 3.60) um, notched over a VDDL island as the section on the island describes
+   * - tap pSD band
+     - from y -0.18 to 0.18 um
+   * - VDDL rail
+     - Metal3 from y 1.785 to 1.995 um over the full width with pin VDDL, drawn only in cells that have a VDDL port
+   * - VDDL island window
+     - y 0.39 to 1.59 um, at least 2.10 um from each cell edge
+   * - signal pins
+     - Metal1 with the kit's pin purpose
+   * - inner wiring
+     - Metal1 and Metal2, with Metal2 kept 0.43 um from the top and bottom edges
+
+The generator enforces two of these conventions itself. It refuses Metal2 inside the keep-out at the top and bottom edges, and it refuses a VDDL island outside the window. uc_lcfff_x1 has a VDDL port and carries the VDDL rail. uc_pgen2_x1 has none and carries no VDDL rail.
+
+Cell sizes
+----------
+
+The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml``, on GDS freshly built from the project's sources. The area is the CELL.area_um2 figure of its lvs check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 34
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - against sg13g2_dfrbp_1
+   * - uc_pgen2_x1
+     - 16
+     - 7.68
+     - 29.03
+     - no kit reference
+   * - uc_lcfff_x1
+     - 28
+     - 13.44
+     - 50.803
+     - area ratio 0.966 (goal lcfff_area_vs_dfrbp)
+   * - sg13g2_dfrbp_1
+     - 29
+     - 13.92
+     - 52.62
+     - reference, from the kit's LEF and the specification's area goal
+
+The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1. The drawn cell is one site narrower, and the goal passed in that run.
+
+Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebuilt checks in that run. The faults check had nothing to judge, because no fault is listed yet. The routed, logic, liberty, arcs, spec and goals checks fail, and each failing item stands in signoff's pending list with its reason. There is no block yet, the cells have no Liberty or Verilog yet, and the benches are not all written or do not yet meet their rows.
+
+The VDDL island of uc_lcfff_x1
+------------------------------
+
+uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.25 um, which leaves 9.19 um to the right edge.
+
+NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 6.05 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
+
+The generator uses the section above and beside the island for NMOS. It places the NMOS stack MN2, MN1, MN3, MN4, MN5 above the island, with MN1 on the gate line of the island PMOS, since both have D as their gate. The generator draws a shared gate line only between two devices with the same gate net and the same x span, and refuses otherwise. MN10 sits beside the island at the bottom left. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
+
+The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. Until the domains deck's rule D4 exists, ``uccelldecks check island`` stands in for it (uccelldecks/island.py, tested by tests/test_island.py). It reported 1.800 um from the island to the nearest VDDH NWell, which is the NW.b1 minimum, with no finding. It did so on the cell alone and on an array with kit neighbours in both flips, with sg13g2_inv_1, sg13g2_dfrbp_1 and fill cells in the flipped row above. The array holds 12 islands, and the check examined all of them.
