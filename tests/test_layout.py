@@ -1,0 +1,294 @@
+import klayout.db as db
+import pytest
+
+from uccelldecks import cdl
+from uccelldecks.cells import RELEASES
+from uccelldecks.layout import build, lef
+from uccelldecks.layout.canvas import Canvas, LayoutError
+from uccelldecks.layout.router import RouteError, Router
+
+INVERTER = """\
+.SUBCKT uc_inv_test Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+* one inverter
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w={nmos} l=0.13u ng=1
+.ENDS
+"""
+
+
+def inverter(tmp_path, nmos="640n"):
+    path = tmp_path / "uc_inv_test.cdl"
+    path.write_text(INVERTER.format(nmos=nmos))
+    return cdl.read(path)["uc_inv_test"]
+
+
+def region(canvas, layer, nets=None):
+    found = db.Region()
+    for shape in canvas.shapes:
+        if shape.layer == layer and (nets is None or shape.net in nets):
+            found.insert(db.Box(*shape.box))
+    return found.merged()
+
+
+def pieces(canvas, net):
+    nodes = [db.Region(polygon) for layer in ("m1", "m2") for polygon in region(canvas, layer, {net}).each()]
+    group = list(range(len(nodes)))
+    for via in region(canvas, "via1", {net}).each():
+        touched = {group[index] for index, node in enumerate(nodes) if not (node & db.Region(via)).is_empty()}
+        group = [min(touched) if label in touched else label for label in group]
+    return len(set(group))
+
+
+def drawn_inverter(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    canvas.frame()
+
+    # both rows and their ties
+    lower = canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    upper = canvas.strip("p", 200, 3300, ["Y", "MP1", "VDD"])
+    canvas.tie(upper, lower)
+    canvas.join_gates("MP1", "MN1")
+    x, y = canvas.gate_contact("MN1", y=1900)
+
+    # pins
+    canvas.pin("A", (x - 150, y - 150, x + 150, y + 150))
+    x, (bottom, top) = lower.column("Y")
+    canvas.pin("Y", (x - 80, bottom + 70, x + 80, top - 70))
+
+    # an inner net and Metal2
+    canvas.add("m1", (1300, 1500, 1460, 2100), "n1")
+    canvas.m2("n1", [(1380, 1800), (1380, 2600)])
+    canvas.m2("Y", [(350, 1000), (1000, 1000)])
+    canvas.close()
+    return canvas
+
+
+def read_lef(text):
+    pins, rectangles = {}, {}
+    owner = layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+            pins[owner] = {}
+        elif words[0] == "OBS":
+            owner = "OBS"
+        elif words[0] in ("DIRECTION", "USE"):
+            pins[owner][words[0]] = words[1]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            box = db.Box(*(round(float(value) * 1000) for value in words[1:5]))
+            rectangles.setdefault((owner, layer), db.Region()).insert(box)
+    return pins, rectangles
+
+
+def test_cdl_reads_two_devices(tmp_path):
+    circuit = inverter(tmp_path)
+    assert circuit.name == "uc_inv_test"
+    assert circuit.ports == ["Y", "A", "VDD", "VSS"]
+    assert circuit.directions == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+    assert circuit.devices == {
+        "MP1": cdl.Device("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos", 1000, 130),
+        "MN1": cdl.Device("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 640, 130),
+    }
+    assert [device.kind for device in circuit.devices.values()] == ["p", "n"]
+    assert circuit.terminals("Y") == [("MP1", "drain"), ("MN1", "drain")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT c A B\nMN1 A B A A sg13_lv_nmos l=130n\n.ENDS\n", "without w and l"),
+    (".SUBCKT c A B\nMN1 A B A A sg13_lv_nmos w=640n\n.ENDS\n", "without w and l"),
+    (".SUBCKT c A B\nR1 A B 1k\n.ENDS\n", "unparsed line"),
+    ("* no cell here\n", "no subcircuit"),
+])
+def test_cdl_refuses(tmp_path, text, message):
+    path = tmp_path / "bad.cdl"
+    path.write_text(text)
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.read(path)
+
+
+@pytest.mark.parametrize("spread", [{"*": 40}, {"MN1": 40}])
+def test_strip_places_contacts_and_gate(tmp_path, spread):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    strip = canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"], spread)
+    gate = 200 + 70 + 160 + 110 + 40
+    assert strip.x == {"Y": [200 + 70 + 80], "VSS": [gate + 130 + 110 + 40 + 80]}
+    assert strip.gates == {"MN1": (gate, gate + 130, 640)}
+    assert strip.right == gate + 130 + 110 + 40 + 160 + 70
+
+    # drawn contacts and gate
+    contacts = sorted({shape.box[0] for shape in canvas.shapes if shape.layer == "ndc"})
+    assert contacts == [200 + 70, gate + 130 + 110 + 40]
+    assert [shape.box for shape in canvas.shapes if shape.layer == "nmos"] == [(gate, 480, gate + 130, 480 + 640)]
+
+
+def test_strip_refuses_wrong_neighbours(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    with pytest.raises(LayoutError, match="MN1 joins Y and VSS"):
+        canvas.strip("n", 200, 480, ["Y", "MN1", "A"])
+
+
+def test_strip_refuses_wrong_kind(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    with pytest.raises(LayoutError, match="MN1 is not p"):
+        canvas.strip("p", 200, 3300, ["Y", "MN1", "VSS"])
+
+
+@pytest.mark.parametrize("width, gap", [("200n", 140), ("300n", 110), ("640n", 110)])
+def test_contact_to_narrow_gate(tmp_path, width, gap):
+    canvas = Canvas(inverter(tmp_path, nmos=width), sites=4)
+    strip = canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    left, right = strip.gates["MN1"][:2]
+    contacts = [shape.box for shape in canvas.shapes if shape.layer == "ndc"]
+    assert {max(left - box[2], box[0] - right) for box in contacts} == {gap}
+
+
+def test_narrow_gate_steps_diffusion_back(tmp_path):
+    canvas = Canvas(inverter(tmp_path, nmos="200n"), sites=4)
+    strip = canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    left, right = strip.gates["MN1"][:2]
+    diffusion = region(canvas, "ndiff")
+
+    # gate width for 0.07 um either side of the gate
+    step = db.Region(db.Box(left - 70, 480, right + 70, 480 + 200))
+    assert (step - diffusion).is_empty()
+    above = db.Region(db.Box(left - 70, 480 + 200, right + 70, 480 + 300))
+    assert (above & diffusion).is_empty()
+
+    # full contact height beyond the step
+    assert (db.Region(db.Box(200, 480, left - 70, 480 + 300)) - diffusion).is_empty()
+    assert (db.Region(db.Box(right + 70, 480, strip.right, 480 + 300)) - diffusion).is_empty()
+
+
+@pytest.mark.parametrize("y, refused", [(520, True), (530, False), (3250, False), (3260, True)])
+def test_metal2_edge_keepout(tmp_path, y, refused):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    if refused:
+        with pytest.raises(LayoutError, match="keep-out"):
+            canvas.m2("n1", [(500, y), (1500, y)])
+    else:
+        canvas.m2("n1", [(500, y), (1500, y)])
+        assert [shape.box for shape in canvas.shapes] == [(400, y - 100, 1600, y + 100)]
+
+
+@pytest.mark.parametrize("island, refused", [
+    ((2090, 3000), True),
+    ((2100, 3000), False),
+    ((6000, 7510), True),
+    ((6000, 7500), False),
+])
+def test_island_window(tmp_path, island, refused):
+    canvas = Canvas(inverter(tmp_path), sites=20)
+    if refused:
+        with pytest.raises(LayoutError, match="outside the window"):
+            canvas.frame(island=island)
+    else:
+        canvas.frame(island=island)
+        assert canvas.island == (island[0], 390, island[1], 1590)
+
+
+def test_vddh_well_cut_back_over_island(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=20)
+    canvas.frame(island=(2100, 3000))
+    expected = db.Region(db.Box(-240, 1750, 9600 + 240, 4170)) - db.Region(db.Box(2100 - 1800, 1750, 3000 + 1800, 3390))
+    assert (region(canvas, "nwell", {"VDD"}) ^ expected).is_empty()
+    assert (region(canvas, "nwell", {"VDDL"}) ^ db.Region(db.Box(2100, 390, 3000, 1590))).is_empty()
+
+
+def test_router_joins_two_terminals(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=10)
+    canvas.add("m1", (1000, 1500, 1160, 2100), "n1")
+    canvas.add("m1", (3500, 1500, 3660, 2100), "n1")
+    assert pieces(canvas, "n1") == 2
+    Router(canvas).route("n1")
+    assert pieces(canvas, "n1") == 1
+
+
+def test_router_refuses_walled_terminal(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=10)
+    canvas.add("m1", (1000, 1500, 1160, 1660), "n1")
+    canvas.add("m1", (3500, 1500, 3660, 2100), "n1")
+
+    # ring of n2 at 0.20 um
+    canvas.add("m1", (600, 1100, 1560, 1300), "n2")
+    canvas.add("m1", (600, 1860, 1560, 2060), "n2")
+    canvas.add("m1", (600, 1300, 800, 1860), "n2")
+    canvas.add("m1", (1360, 1300, 1560, 1860), "n2")
+    with pytest.raises(RouteError, match="^net n1: ") as caught:
+        Router(canvas).route("n1")
+    assert caught.value.net == "n1"
+
+
+def test_router_keeps_metal1_space(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=10)
+    canvas.add("m1", (2000, 600, 2160, 900), "n1")
+    canvas.add("m1", (2000, 2900, 2160, 3200), "n1")
+
+    # bar of n2 across the way on both metals
+    canvas.add("m1", (1500, 1800, 2700, 2000), "n2")
+    canvas.add("m2", (0, 1500, 4800, 2300), "n2")
+    Router(canvas).route("n1")
+    assert pieces(canvas, "n1") == 1
+    wire, bar = region(canvas, "m1", {"n1"}), region(canvas, "m1", {"n2"})
+    assert wire.separation_check(bar, 180).is_empty()
+    assert not wire.separation_check(bar, 400).is_empty()
+
+
+def test_lef_macro(tmp_path):
+    canvas = drawn_inverter(tmp_path)
+    text = lef.write(canvas)
+    lines = [line.strip() for line in text.splitlines()]
+    assert "MACRO uc_inv_test" in lines
+    assert "SIZE 1.920 BY 3.780 ;" in lines
+    assert "SITE CoreSite ;" in lines
+    assert "CLASS CORE ;" in lines
+
+    # pins
+    pins, rectangles = read_lef(text)
+    assert pins == {
+        "Y": {"DIRECTION": "OUTPUT", "USE": "SIGNAL"},
+        "A": {"DIRECTION": "INPUT", "USE": "SIGNAL"},
+        "VDD": {"DIRECTION": "INOUT", "USE": "POWER"},
+        "VSS": {"DIRECTION": "INOUT", "USE": "GROUND"},
+    }
+    assert list(pins) == canvas.circuit.ports
+    for port in canvas.circuit.ports:
+        assert (rectangles[(port, "Metal1")] ^ region(canvas, "m1", {port})).is_empty()
+
+    # obstructions
+    assert (rectangles[("OBS", "Metal1")] ^ region(canvas, "m1", {"n1"})).is_empty()
+    assert (rectangles[("OBS", "Metal2")] ^ region(canvas, "m2")).is_empty()
+    assert not region(canvas, "m2", {"Y"}).is_empty()
+
+
+def test_tcl_script(tmp_path):
+    canvas = drawn_inverter(tmp_path)
+    lines = build.tcl(canvas).splitlines()
+    assert lines[0].startswith("# generated by uccelldecks build")
+    labels = [line.split()[1] for line in lines if line.startswith("label ")]
+    assert labels == ["Y", "A", "VDD", "VSS"]
+    assert [line for line in lines if line.startswith("port make")] == [f"port make {number}" for number in range(1, 5)]
+    assert "property FIXED_BBOX {0 0 1.920 3.780}" in lines
+
+
+@pytest.mark.parametrize("cells, names", [
+    ("core", RELEASES["core"]),
+    ("uc_pgen2_x1,uc_lcfff_x1", ["uc_pgen2_x1", "uc_lcfff_x1"]),
+    ("uc_lcfff_x1,", ["uc_lcfff_x1"]),
+])
+def test_expand(cells, names):
+    assert build.expand(cells) == names
+
+
+def test_unknown_cell_builds_nothing(tmp_path, monkeypatch, capsys):
+    built = []
+    monkeypatch.setattr(build, "build_cell", lambda name, out: built.append(name))
+    assert build.build_cells("uc_pgen2_x1,uc_none_x1", tmp_path / "out") == 2
+    assert built == []
+    assert not (tmp_path / "out").exists()
+    assert "no layout description for uc_none_x1" in capsys.readouterr().err
