@@ -144,9 +144,7 @@ class Router:
         terminals = self._terminals(net)
         if len(terminals) < 2:
             return
-        legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
-        via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
-               & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
+        legal, via = self._masks(net)
         tree = self._points(terminals[0], legal["m1"])
         if not tree.any():
             raise RouteError(net, "no legal point on its first terminal")
@@ -162,10 +160,14 @@ class Router:
                 if layer == 0:
                     tree[j, i] = True
             tree |= target
-            legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
-            via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
-                   & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
+            legal, via = self._masks(net)
             tree &= legal["m1"]
+
+    def _masks(self, net):
+        legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
+        via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
+               & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
+        return legal, via
 
     def _search(self, sources, targets, legal, via, penalty):
         tj, ti = np.nonzero(targets)
