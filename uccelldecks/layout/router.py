@@ -15,6 +15,7 @@ STEP = {("m1", 0): 1, ("m1", 1): 3, ("m2", 0): 3, ("m2", 1): 1}
 VIA_COST = 600
 CROWD_REACH = 600
 CROWD_COST = 400
+RIP_REACH = 700
 LAYERS = ("m1", "m2")
 
 
@@ -23,6 +24,10 @@ class RouteError(LayoutError):
         super().__init__(f"net {net}: {message}")
         self.net = net
         self.box = box
+
+
+def _near(box, other, reach):
+    return box[0] < other[2] + reach and other[0] < box[2] + reach and box[1] < other[3] + reach and other[1] < box[3] + reach
 
 
 def _open(axis, low, high):
@@ -110,25 +115,37 @@ class Router:
             free[j1:j2 + 1, i1:i2 + 1] = False
         return free
 
-    def route_all(self, nets, tries=24):
-        start = len(self.canvas.shapes)
-        order = list(nets)
-        failure = None
-        for attempt in range(tries):
-            del self.canvas.shapes[start:]
-            self.vias = []
+    def route_all(self, nets, rounds=60):
+        routed = {}
+        queue = list(nets)
+        for _ in range(rounds):
+            if not queue:
+                return
+            net = queue.pop(0)
+            mark = len(self.canvas.shapes)
             try:
-                for net in order:
-                    self.route(net)
-                return order
+                self.route(net)
             except RouteError as error:
-                failure = error
-                order.remove(error.net)
-                order.insert(0, error.net)
+                self._rip(net, self.canvas.shapes[mark:])
                 # other nets are charged for passing near the terminal that could not be reached
                 if error.box:
-                    self.crowded.append((error.net, error.box))
-        raise failure
+                    self.crowded.append((net, error.box))
+                victims = [other for other, shapes in routed.items()
+                           if error.box and any(_near(shape.box, error.box, RIP_REACH) for shape in shapes)]
+                victims = victims or list(routed)
+                if not victims:
+                    raise
+                for other in victims:
+                    self._rip(other, routed.pop(other))
+                queue = [net] + victims + queue
+                continue
+            routed[net] = self.canvas.shapes[mark:]
+        raise RouteError(queue[0], f"not routed after {rounds} rounds of rip-up")
+
+    def _rip(self, net, shapes):
+        doomed = {id(shape) for shape in shapes}
+        self.canvas.shapes = [shape for shape in self.canvas.shapes if id(shape) not in doomed]
+        self.vias = [via for via in self.vias if via[0] != net]
 
     def _penalty(self, net):
         penalty = np.zeros((self.ny, self.nx), dtype=np.int64)
