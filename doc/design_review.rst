@@ -129,3 +129,38 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - The corners stay in the project's configuration, citing the project's VDDL document, until the specification is revised. The picker judges exactly the rows' points, with uc_lcsa_x1 at the typical and slow VDDL only.
      - ``signoff run --only lock`` passes after the sweep, and a picker test where only an lcsa low-VDDL point fails.
      - Open. The VDDL sweep.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan, read without simulation, raised four cases. Each was judged against the plan by reading it. All four hold for the plan, and each part they concern is not built yet, so no simulation could show them in this issue. The rule each adds is recorded here and the case stands on the pending list until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 16 14
+
+   * - case
+     - failing case
+     - rule for the part when it is built
+     - part
+     - status
+   * - S1
+     - The block declares clocks on the pulse nets and clears dont_touch on the flops for clock tree synthesis, so the tool may buffer and lengthen a P net well past the four flops and 10 fF of wiring that the pulse rows were proven with. The routed check judges layout, not the pulse.
+     - P nets stay out of clock tree synthesis and repair, each generator is placed with its four flops, P carries a max_capacitance equal to the proven load, and the block fails when a P net's extracted load exceeds it.
+     - the block
+     - Open, not built.
+   * - S2
+     - A VDDL input passed through an NMOS to an inner node that drives a VDDH inverter leaves that node at most at VDDL, but the node has no PMOS path and is no port, so the domains deck gives it no domain and reports nothing.
+     - The deck traces NMOS channels as well and gives each net the lowest high level that any path can leave on it, unless a keeper restores it. A PMOS gate net of unknown domain is a finding.
+     - the domains deck
+     - Open, not built.
+   * - S3
+     - With D toggling every other clock, uc_lcfff_x1 at 100 MHz double edge sees a D transition every 20 ns while the single-edge flops at 200 MHz see one every 10 ns, so the power goals can pass on data activity alone.
+     - The power workload is defined in time. Every flop gets the same 200 Mb/s bit sequence with D toggling every second capture, and the transitions of uc_lcfff_x1 fall on both clock edges.
+     - the lcfff, lcsa and dfrbp benches
+     - Open, not built.
+   * - S4
+     - A setup or hold time bisected on capture alone lands on the failure edge, where D-to-Q is tens of picoseconds above the delay table, so a path at zero setup slack can still fail in the next stage.
+     - A setup or hold trial passes only when Q is correct and its delay is within 10% of the delay with early, stable data.
+     - characterisation
+     - Open, not built.
