@@ -1,15 +1,17 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
+# run from the source tree, so that a patched copy of the project runs its own code
+UCCELLDECKS := $(BIN)/python -m uccelldecks.cli
 CONFIG := signoff/uccelldecks.toml
+SUPPLIES := VDDH,VDDL
 KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 CORE := uc_pgen2_x1 uc_lcfff_x1
-ISLANDS := uc_lcfff_x1
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views islands signoff test clean
+.PHONY: all setup cells views domains kit-domains signoff test clean
 
-all: setup cells views islands
+all: setup cells views domains
 
 setup: $(VENV)/.installed
 
@@ -17,28 +19,31 @@ $(VENV)/.installed: pyproject.toml
 	$(call TIMED,test -n "$(PDK_ROOT)" && $(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]' && touch $@,setup)
 
 cells: setup
-	$(call TIMED,$(BIN)/uccelldecks build --cells core,cells)
+	$(call TIMED,$(UCCELLDECKS) build --cells core,cells)
 
 # the committed generated views follow the build; signoff's rebuilt check holds them to it
 views: cells
 	cp build/layout/*.tcl layout/
 	cp build/lef/*.lef lef/
 
-# The kit's DRC deck does not see NW.b1 between wells of working logic, so the island spacing is checked here.
-islands: cells
-	$(call TIMED,mkdir -p build/islands && for cell in $(ISLANDS); do \
-	  $(BIN)/uccelldecks check island build/gds/$$cell.gds --report build/islands/$$cell.txt || exit 1; \
-	  $(BIN)/uccelldecks check island build/gds/$$cell.gds --array --kit $(KIT_GDS) --report build/islands/$$cell.array.txt || exit 1; \
-	done,islands)
+# every finding on the library gates; D4 places kit neighbours beside each cell in both flips
+domains: setup
+	$(call TIMED,mkdir -p build/domains && for cell in $(CORE); do \
+	  $(UCCELLDECKS) check domains build/gds/$$cell.gds --supplies $(SUPPLIES) --report build/domains/$$cell || exit 1; \
+	done,domains)
 
-signoff: cells
+# findings on the kit's own library are reported and never gate, but the deck must run
+kit-domains: setup
+	$(call TIMED,mkdir -p build/domains && $(UCCELLDECKS) check domains $(KIT_GDS) --supplies $(SUPPLIES) --report build/domains/sg13g2_stdcell > build/domains/sg13g2_stdcell.out; status=$$?; tail -3 build/domains/sg13g2_stdcell.out; test $$status = 0,kit-domains)
+
+signoff: setup
 	$(call TIMED,signoff run $(CONFIG),signoff)
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
 test: setup
 	$(call TIMED,$(BIN)/pytest -q,pytest)
-	$(MAKE) --no-print-directory cells islands signoff
+	$(MAKE) --no-print-directory cells domains kit-domains signoff
 
 clean:
 	rm -rf build
