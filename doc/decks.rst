@@ -1,0 +1,94 @@
+Decks
+=====
+
+The decks are Python modules on the klayout package. They share one SG13G2 extractor and run on any GDS, the project's library, a routed block or the kit's sg13g2_stdcell.gds. Each deck exits 0 when clean, 1 on a finding and 2 when it cannot run, and writes a text report, a JSON report and a KLayout marker database that opens over the layout.
+
+Extractor
+---------
+
+The extractor in uccelldecks/decks/extract.py traces Activ, GatPoly, Cont, Metal1 to Metal5 and their vias, NWell through its ntap and the substrate through its ptap, with the labels of the top cell naming the nets. It extracts four-terminal MOS devices with their bulk as sg13_lv_nmos and sg13_lv_pmos, and as sg13_hv_nmos and sg13_hv_pmos under ThickGateOx. It works on the hierarchy, so flipped and rotated instances need no flattening. A source diffusion that abuts a tap is joined to it, as in the kit's own LVS deck. An extraction warning, such as a gate with only one diffusion, stops the check with exit 2, because KLayout would otherwise drop that device without a word.
+
+Domains deck
+------------
+
+``uccelldecks check domains LIB.gds --supplies VDDH,VDDL`` gives every net the domain of its driver and reports the faults below. Each item of ``--supplies`` is DOMAIN or DOMAIN=NET, listed from the highest supply down. The first is the rail domain, whose net defaults to VDD, and every other domain's net defaults to its own name. Nets are resolved by the set of labels they carry.
+
+A net takes the supply that it reaches through PMOS channels. A cell's input port takes the domain that the domain intent, cells/domains.toml, gives it, and a block's input port takes the domain of the block's own intent file, given with ``--intent``. A kit cell that the intent does not name takes the rail domain for its inputs. The deck also follows NMOS channels, and a net with no PMOS path to a supply keeps the lowest high level that any path of conducting channels can leave on it. An NMOS passes at most its gate's level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - rule
+     - finding
+     - limit
+   * - D1
+     - A lower-swing net reaches the gate of a PMOS whose source side is a higher supply, unless the intent allows exactly that gate. A PMOS gate net with no known high level is a finding too, unless NMOS to ground whose gates are inner nets hold it low, as in the kit's tie cells.
+     - The intent names the pin, the number of such gates and their W and L, which must agree within 5 nm. One gate more than the count is a finding.
+   * - D2
+     - One NWell holds PMOS on different supplies, or an NWell's tie and its PMOS are on different supplies, or an NWell that holds PMOS has no tie.
+     - Any mix.
+   * - D3
+     - A Metal1 shape of the VDDL net overlaps or touches a shared rail band, or one net carries two supply labels.
+     - Rail bands y -0.22 to 0.22 um and 3.56 to 4.00 um in the frame of the cell that draws the shape. A short is a finding with exit 1.
+   * - D4
+     - A VDDL island lies closer than 1.80 um to a VDDH NWell, or outside the island window.
+     - NW.b1 of the SG13G2 Layout Rules, and the window of y 0.39 to 1.59 um at least 2.10 um from each cell edge. Kit neighbours are placed beside each row cell in both flips and in the flipped row above.
+
+The check exits 2 on a missing or unreadable GDS, an unknown domain in ``--supplies``, a missing or garbled intent file, a declared port with no label, a declared domain that ``--supplies`` does not list, and an undeclared input port that reaches a gate. When every checked cell is a kit cell, findings are reported and the exit code stays 0. Any other cell in the set makes every finding gate, kit cells included, as a routed block requires.
+
+Cases
+-----
+
+tests/test_domains.py draws each case with klayout.db at test time from tests/cases/domains_layouts.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - rule
+     - inside the limit (clean)
+     - outside the limit (finding)
+   * - D1
+     - one PMOS on a pin that allows one, at W and L within 5 nm; a VDDL net into NMOS only; an NMOS pass restored by a PMOS to VDDH; a gate net held low by a diode-connected NMOS
+     - a second PMOS on that pin; W or L 5 nm past the allowance; a VDDL net into a VDDH inverter; a VDDL net through an NMOS pass into a VDDH inverter; a pass gated by a VDDL net; a gate net that is only ever pulled low by an input
+   * - D2
+     - PMOS on VDDH and VDDL in two wells
+     - PMOS on VDDH and VDDL in one well; an island tied to VDD; an untied island
+   * - D3
+     - a VDDL strap ending 5 nm short of each rail band
+     - a VDDL strap touching each rail band; a VDDL label on the VDD rail, in both label orders, with exit 1
+   * - D4
+     - an island 1.800 um from a VDDH well
+     - an island 1.795 um from a VDDH well; an island 1.796 um from a kit neighbour's well; an island outside the window
+
+The tests also check the extractor against the kit's CDL for sg13g2_inv_1 and sg13g2_dfrbp_1, the same results for a cell in all eight orientations, every input that must exit 2, and the picks of least and greatest levels in both orders.
+
+Runs
+----
+
+``make test`` runs the deck on each built cell of the library, where every finding gates, and on the kit's sg13g2_stdcell.gds, where it must not exit 2. In the runs of this issue both uc_pgen2_x1 and uc_lcfff_x1 were clean. On uc_lcfff_x1 the deck counted D reaching one VDDH PMOS gate of W/L 0.300/0.130 um, the one converter gate that the intent allows, and measured 1.800 um from the island to the nearest VDDH NWell beside kit neighbours. On the kit's library the deck checked 84 cells and found nothing. It noted three PMOS gates held low inside sg13g2_tiehi and sg13g2_tielo, which D1 does not judge.
+
+Checking the whole kit library took 1.7 to 7.4 s of CPU time in three runs of ``python -m uccelldecks.cli check domains`` on the kit's GDS, and 2.0 to 32.4 s of wall time, on this 8-core machine while ngspice runs of other work loaded it.
+
+Faults
+------
+
+Three faults are planted in copies of the project by signoff's faults check. Each patch lies under tests/faults, the copy is rebuilt with ``make cells``, and ``make domains`` must fail and print the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - fault
+     - patch
+     - finding
+   * - vddl_into_vddh_inverter
+     - D drives the gate of the Qb inverter in place of S, in the schematic and so in the generated layout. The copy widens the device spacing and the cell by two sites so that the router can place the changed wiring.
+     - D1, a second VDDH PMOS gate on D
+   * - vddl_pmos_in_vddh_well
+     - The island loses its VDDL tie and is joined to the VDDH NWell, so the input inverter's PMOS sits in a well tied to VDDH.
+     - D2
+   * - vddl_on_rail
+     - The VDDL Metal1 strap runs on up onto the VDD rail band.
+     - D3, a supply short, exit 1
