@@ -32,7 +32,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - Liberty names pins and not transistors. A fault that puts D on the PMOS of the Qb inverter lands on the same pin as the intended MP1, so a deck reading Liberty either misses the fault or flags the clean cell. The mux fault has the same shape.
      - The domain intent in cells/domains.toml names, per converter pin, how many VDDH PMOS gates it may reach and their W and L. One gate more than allowed is a D1 finding. Liberty's related_power_pin and is_level_shifter are written from the same file.
      - The fault copy reports D1 at the Qb inverter while the clean cell exits 0. A case pair in tests/cases has one PMOS on a pin that allows one (clean) and two on it (finding).
-     - Open. The domains deck.
+     - Closed. tests/test_domains.py passes one PMOS on a pin that allows one and finds a second, and signoff's faults check catches vddl_into_vddh_inverter with D1 at the Qb inverter while the clean copy exits 0.
    * - R4
      - serious
      - The kit-like pSD band spans the full cell width, so it covers the section above a VDDL island where the plan puts NMOS. Those devices become P+, drc (pSD.d, pSD.j) and lvs fail, and the island's cost estimate wrongly counts that section as usable.
@@ -50,7 +50,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - The VDDL-on-rail fault merges VDDL with the VDD rail, and KLayout names the merged net "VDD,VDDL". A lookup of net VDDL fails and the deck exits 2, which signoff does not count as a catch. ``--supplies VDDH,VDDL`` also names a net VDDH that no GDS has.
      - Nets are resolved by their label sets, and a net with two supply labels is a D3 short that exits 1. Each ``--supplies`` item is DOMAIN or DOMAIN=NET, and the rail domain's net defaults to VDD.
      - Cases with a VDDL strap touching the rail (exit 1, D3) and one ending below the rail band (clean). The kit library checked with ``--supplies VDDH,VDDL`` never exits 2.
-     - Open. The domains deck.
+     - Closed. tests/test_domains.py finds a VDDL strap touching either rail band and a VDDL label on the VDD rail with exit 1, passes a strap ending 5 nm short, and checks the kit's library with ``--supplies VDDH,VDDL`` without exit 2. signoff's faults check catches vddl_on_rail.
    * - R7
      - serious
      - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
@@ -110,7 +110,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - On a routed block the deck had no way to know a port's domain. With port buffering on, lv_in[0] has no driver and no declaration, the buffer's output is VDDH, and the deck exits 0 on the very fault that R2 plants.
      - block/domains.toml declares every port's domain and is read with ``--intent``. An undeclared input port that reaches a gate makes the deck exit 2.
      - The buffered copy exits 1 with D1 at the sg13g2_buf, and the same copy without the declaration exits 2.
-     - Open. The domains deck.
+     - Partly closed. tests/test_domains.py exits 2 on an undeclared block port that reaches a gate, and the deck reads a block's port domains with ``--intent``. The buffered block copy waits for the block.
    * - R17
      - serious
      - A bisection on capture converges on the setup failure edge, where D-to-Q is 35 to 90 ps above its minimum, beyond the tolerance of R1's check. For the latch both ends of the range pass, and single-edge flops capture nothing on the falling edge.
@@ -133,7 +133,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
 Cases from the second review
 ----------------------------
 
-A second review of the plan, read without simulation, raised four cases. Each was judged against the plan by reading it. All four hold for the plan, and each part they concern is not built yet, so no simulation could show them in this issue. The rule each adds is recorded here and the case stands on the pending list until its part is built.
+A second review of the plan, read without simulation, raised four cases. Each was judged against the plan by reading it. All four hold for the plan. S2 concerns the domains deck, which follows its rule and has cases for it. The other three concern parts that are not built yet, so no simulation could show them. Their rules are recorded here and each stands on the pending list until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ A second review of the plan, read without simulation, raised four cases. Each wa
      - A VDDL input passed through an NMOS to an inner node that drives a VDDH inverter leaves that node at most at VDDL, but the node has no PMOS path and is no port, so the domains deck gives it no domain and reports nothing.
      - The deck traces NMOS channels as well and gives each net the lowest high level that any path can leave on it, unless a keeper restores it. A PMOS gate net of unknown domain is a finding.
      - the domains deck
-     - Open, not built.
+     - Closed. The deck follows NMOS channels, and tests/test_domains.py finds a VDDL net through an NMOS pass into a VDDH inverter and passes the same node restored by a PMOS.
    * - S3
      - With D toggling every other clock, uc_lcfff_x1 at 100 MHz double edge sees a D transition every 20 ns while the single-edge flops at 200 MHz see one every 10 ns, so the power goals can pass on data activity alone.
      - The power workload is defined in time. Every flop gets the same 200 Mb/s bit sequence with D toggling every second capture, and the transitions of uc_lcfff_x1 fall on both clock edges.
