@@ -143,19 +143,27 @@ class Canvas:
     def strip(self, kind, x, y, items, spread=None, draw=True):
         devices = self.circuit.devices
         widths, lengths = {}, {}
+        # a device drawn as several fingers is named NAME.N in the strip and shares its width among them
+        base = {item: item.split(".")[0] for item in items[1::2]}
+        fingers = {name: list(base.values()).count(name) for name in base.values()}
         for index in range(1, len(items), 2):
-            device = devices[items[index]]
+            item = items[index]
+            device = devices[base[item]]
             if device.kind != kind.rstrip("l"):
                 raise LayoutError(f"{device.name} is not {kind}")
             ends = {items[index - 1], items[index + 1]}
             if ends != {device.drain, device.source}:
                 raise LayoutError(f"{device.name} joins {device.drain} and {device.source}, not {sorted(ends)}")
-            widths[device.name], lengths[device.name] = device.w, device.l
-            self.gate_nets[device.name] = device.gate
+            width = round(device.w / fingers[device.name] / 5) * 5
+            if abs(width * fingers[device.name] - device.w) > device.w // 100:
+                raise LayoutError(f"{device.name} does not split into {fingers[device.name]} fingers on the 5 nm grid")
+            widths[item], lengths[item] = width, device.l
+            self.gate_nets[item] = device.gate
         contacted = []
         for index in range(0, len(items), 2):
             net = items[index]
-            outside = [t for t in self.circuit.terminals(net) if t[0] not in items[max(0, index - 1):index + 2]]
+            near = {item.split(".")[0] for item in items[max(0, index - 1):index + 2]}
+            outside = [t for t in self.circuit.terminals(net) if t[0] not in near]
             contacted.append(bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
         flags = {index: contacted[index // 2] for index in range(0, len(items), 2)}
         strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {})
