@@ -4,8 +4,12 @@ vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vvddllow vddllow 0 {vddl - 0.05}
 
-* clock and data sources, each through a kit inverter
+* clock edges every 5 ns from 1 ns, the first one rising
 vclk clkin 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
+
+* Each D repeats a five-bit word (00111 or 00011, and their complements) that changes
+* 2.5 ns before an edge. An odd word length swaps the edge that each bit meets from
+* one word to the next, so every transition of D reaches both clock edges.
 vd0 d0in 0 pulse({vddl} 0 8.5n 50p 50p 14.95n 25n)
 vd1 d1in 0 pulse(0 {vddl} 8.5n 50p 50p 14.95n 25n)
 vd2 d2in 0 pulse({vddl} 0 13.5n 50p 50p 9.95n 25n)
@@ -15,8 +19,10 @@ vd1low d1inlow 0 pulse(0 {vddl - 0.05} 8.5n 50p 50p 14.95n 25n)
 vd2low d2inlow 0 pulse({vddl - 0.05} 0 13.5n 50p 50p 9.95n 25n)
 vd3low d3inlow 0 pulse(0 {vddl - 0.05} 13.5n 50p 50p 9.95n 25n)
 
+* CLK drives P through the transmission gate during the pulse after a rising edge, so
+* it comes from an inverter of clock-buffer strength.
 .subckt workload clkin d0in d1in d2in d3in q0 q1 q2 q3 d0 d1 d2 d3 vdd vddl
-xclk clk clkin vdd 0 sg13g2_inv_1
+xclk clk clkin vdd 0 sg13g2_inv_4
 xd0 d0 d0in vddl 0 sg13g2_inv_1
 xd1 d1 d1in vddl 0 sg13g2_inv_1
 xd2 d2 d2in vddl 0 sg13g2_inv_1
@@ -33,12 +39,13 @@ cq2 q2 0 50f
 cq3 q3 0 50f
 .ends
 
+* the same workload at the corner's VDDL and 50 mV below it
 xnominal clkin d0in d1in d2in d3in q0 q1 q2 q3 d0 d1 d2 d3 vdd vddl workload
 xlow clkin d0inlow d1inlow d2inlow d3inlow qlow0 qlow1 qlow2 qlow3 dlow0 dlow1 dlow2 dlow3 vdd vddllow workload
 
 .tran 100p 161n
 
-* D is sampled at each clock edge and Q just before the next edge, on a 100 ps grid
+* D is sampled at each clock edge and Q 4.8 ns later, on the 100 ps grid of linearize
 .control
 run
 linearize

@@ -1,19 +1,24 @@
-from uccelldecks.layout.canvas import (CONTACT, CONTACT_ENCLOSURE, CONTACT_TO_GATE, ISLAND_WINDOW, POLY_CLEAR, VDDL_RAIL,
+from uccelldecks.layout.canvas import (CONTACT, CONTACT_ENCLOSURE, CONTACT_TO_GATE, ISLAND_WINDOW, VDDL_RAIL,
                                        WELL_SPACE, Canvas, LayoutError)
 from uccelldecks.layout.router import Router
 
 SPREAD = 100
+WIDE_SPREAD = 180
 WELL_MARGIN = 310
 ISLAND_EDGE = 2180
 TAP_SPACE = 210
 TAP_WIDTH = 300
 TAP_ENCLOSURE = 240
-ABOVE = 2160
+ABOVE = 1930
+ISLAND_PMOS_TOP = 1200
 STACK_OFFSET = 300
 ACTIV_SPACE = 210
 DROP_OFFSET = 400
-CHANNEL_CONTACT = 230
-STACK_CONTACTS = {"MN2": -90, "MN3": 85, "MN5": 90}
+CHANNEL_CONTACT = 220
+ABOVE_CLEAR = 220
+MN3_SHIFT = 170
+MN3_BEND = 370
+STACK_CONTACTS = {"MN2": -90, "MN5": 90}
 STACK_SPREAD = 160
 
 
@@ -22,7 +27,7 @@ def end_region():
 
 
 def lcfff_x1(circuit):
-    canvas = Canvas(circuit, sites=28)
+    canvas = Canvas(circuit, sites=32)
     spread = {"*": SPREAD}
 
     # the island sits at the left window edge, with the input inverter's NMOS beside it
@@ -30,7 +35,7 @@ def lcfff_x1(circuit):
     x0 = ISLAND_EDGE
     low, high = ISLAND_WINDOW
     tap = x0 + TAP_ENCLOSURE + TAP_WIDTH // 2
-    island_pmos = canvas.strip("pl", tap + TAP_WIDTH // 2 + TAP_SPACE, high - WELL_MARGIN, ["VDDL", "MP10", "db"], spread)
+    island_pmos = canvas.strip("pl", tap + TAP_WIDTH // 2 + TAP_SPACE, ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"], spread)
     x1 = island_pmos.right + WELL_MARGIN
     canvas.frame(island=(x0, x1))
     tap_y = (low + high) // 2
@@ -49,7 +54,8 @@ def lcfff_x1(circuit):
     devices = ["x", "MN2", "n1", "MN1", "n2", "MN3", "VSS", "MN4", "n3", "MN5", "s"]
     trial = canvas.strip("n", 0, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, draw=False)
     start = island_pmos.gates["MP10"][0] - trial.gates["MN1"][0]
-    above = canvas.strip("n", start, ABOVE, devices, {**spread, "MN3": STACK_SPREAD})
+    # two contacts a column keep the stack's Metal1 below the gate contacts above it
+    above = canvas.strip("n", start, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, contacts=2)
     if start < stack + 600 or above.right > x1 + WELL_SPACE - WELL_MARGIN:
         raise LayoutError(f"NMOS above the island span {start} to {above.right}, outside the island section")
 
@@ -64,7 +70,9 @@ def lcfff_x1(circuit):
 
     # VDDH section, the storage inverters under their PMOS
     begin = x1 + WELL_SPACE + WELL_MARGIN
-    precharge = canvas.strip("p", begin, 3300, ["VDD", "MP1", "x", "MP2", "VDD", "MP4", "x"], spread)
+    # a wide spread keeps each column's way down clear of its neighbours' gate contacts
+    wide = {"*": WIDE_SPREAD}
+    precharge = canvas.strip("p", begin, 3300, ["VDD", "MP1", "x", "MP2", "VDD", "MP4", "x"], wide)
     chain = canvas.strip("p", precharge.right + ACTIV_SPACE, 3300, ["VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"], spread)
     canvas.strip("n", chain.gates["MP6"][0] - end_region(), 480, ["s", "MN7", "VSS", "MN6", "qb"], spread)
     output = canvas.strip("p", chain.right + ACTIV_SPACE, 3300, ["VDD", "MP7", "Q"], spread)
@@ -76,39 +84,35 @@ def lcfff_x1(circuit):
     # gates
     for upper, lower in (("MP5", "MN6"), ("MP6", "MN7"), ("MP7", "MN8"), ("MN1", "MP10")):
         canvas.join_gates(upper, lower)
+    contacts = {}
     for device in ("MN10", "MN6", "MN7", "MN8", "MP1", "MP2", "MP4", "MP3"):
-        canvas.gate_contact(device)
+        contacts[device] = canvas.gate_contact(device)
 
     # stack contacts above the NMOS step away from the neighbouring gate's poly end
     for device, dx in STACK_CONTACTS.items():
-        canvas.gate_contact(device, dx=dx)
+        contacts[device] = canvas.gate_contact(device, y=above.bottom_top(above.gates[device][2])[1] + ABOVE_CLEAR, dx=dx)
 
     # MN1 and MN4 take their contacts low enough to clear the poly ends of their neighbours
-    channel = high - WELL_MARGIN + CHANNEL_CONTACT
+    channel = ISLAND_PMOS_TOP + CHANNEL_CONTACT
     canvas.gate_contact("MN1", y=channel)
-    canvas.gate_contact("MN4", y=channel, dx=60)
+    contacts["MN4"] = canvas.gate_contact("MN4", y=channel, dx=60)
+
+    # MN3's contact goes below as well, its poly turning aside above MN1's contact
+    canvas.gate_contact("MN3", y=channel, dx=MN3_SHIFT, bend=channel + MN3_BEND)
 
     # db runs from the island drain under the channel to MN4's contact
     drain, (bottom, top) = island_pmos.column("db")
-    gate = canvas.gate_x("MN4")[0] + 60
     middle = (bottom + top) // 2
-    canvas.m1("db", [(drain, middle), (gate, middle), (gate, channel)])
+    canvas.m1("db", [(drain, middle), (contacts["MN4"][0], middle), contacts["MN4"]])
 
     # P joins its two gates over MN3's contact on Metal2
-    ends = []
     for device in ("MN2", "MN5"):
-        x, strip = canvas.gate_x(device)
-        y = strip.bottom_top(strip.gates[device][2])[1] + POLY_CLEAR
-        canvas.via1("P", x + STACK_CONTACTS[device], y, along="square")
-        ends.append((x + STACK_CONTACTS[device], y))
-    canvas.m2("P", ends)
+        canvas.via1("P", *contacts[device], along="square")
+    canvas.m2("P", [contacts["MN2"], contacts["MN5"]])
 
     # pins
     for device, net in (("MN10", "D"), ("MN2", "P")):
-        x, strip = canvas.gate_x(device)
-        x += STACK_CONTACTS.get(device, 0)
-        width = strip.gates[device][2]
-        y = strip.bottom_top(width)[1] + POLY_CLEAR
+        x, y = contacts[device]
         canvas.pin(net, (x - 150, y - 150, x + 150, y + 150))
     x, (bottom, top) = canvas.strips[-1].column("Q")
     canvas.pin("Q", (x - 80, bottom + 70, x + 80, top - 70))

@@ -140,7 +140,7 @@ class Canvas:
             raise LayoutError(f"empty {layer} box {box} in {self.name}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
 
-    def strip(self, kind, x, y, items, spread=None, draw=True):
+    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None):
         devices = self.circuit.devices
         widths, lengths = {}, {}
         # a device drawn as several fingers is named NAME.N in the strip and shares its width among them
@@ -181,6 +181,7 @@ class Canvas:
         for net, centre, height in strip.columns:
             bottom, top = strip.bottom_top(height)
             count = max(1, (height - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+            count = min(count, contacts or count)
             stack = count * CONTACT + (count - 1) * CONTACT_SPACE
             low = (bottom + top - stack) // 2
             for number in range(count):
@@ -205,20 +206,28 @@ class Canvas:
                 return (left + right) // 2, strip
         raise LayoutError(f"{device} is in no strip")
 
-    def gate_contact(self, device, y=None, dx=0):
+    def gate_contact(self, device, y=None, dx=0, bend=None):
         x, strip = self.gate_x(device)
         left, right, width = strip.gates[device]
         bottom, top = strip.bottom_top(width)
         net = self.gate_nets[device]
         cx = x + dx
         if y is None:
-            y = max(top + POLY_CLEAR, NMOS_CONTACT_ROW) if strip.kind == "n" else min(bottom - POLY_CLEAR, PMOS_CONTACT_ROW)
-        if y > top:
-            self.add("poly", (left, top, right, y))
-        else:
-            self.add("poly", (left, y, right, bottom))
+            # clear the tallest diffusion of the strip, which may belong to a neighbour
+            edges = [strip.bottom_top(height) for span, height in strip.shapes]
+            if strip.kind == "n":
+                y = max(max(edge[1] for edge in edges) + POLY_CLEAR, NMOS_CONTACT_ROW)
+            else:
+                y = min(min(edge[0] for edge in edges) - POLY_CLEAR, PMOS_CONTACT_ROW)
+        # the jog to a shifted contact runs at the contact, or at bend to pass a neighbour's contact
+        turn = y if bend is None else bend
+        edge = top if y > top else bottom
+        self.add("poly", (left, min(edge, turn), right, max(edge, turn)), net)
         if dx:
-            self.add("poly", (min(x, cx) - 65, y - 65, max(x, cx) + 65, y + 65), net)
+            self.add("poly", (min(x, cx) - 65, turn - 65, max(x, cx) + 65, turn + 65), net)
+            if turn != y:
+                # as wide as the pad, so that the turn leaves no notch above it
+                self.add("poly", (cx - POLY_PAD // 2, min(turn, y), cx + POLY_PAD // 2, max(turn, y) + 65), net)
         self.add("poly", (cx - POLY_PAD // 2, y - POLY_PAD // 2, cx + POLY_PAD // 2, y + POLY_PAD // 2), net)
         self.add("pc", (cx - 80, y - 80, cx + 80, y + 80), net)
         self.add("m1", (cx - 150, y - 150, cx + 150, y + 150), net)

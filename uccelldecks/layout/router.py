@@ -4,12 +4,12 @@ import numpy as np
 
 from uccelldecks.layout.canvas import HEIGHT, METAL2_KEEPOUT, RAIL, LayoutError
 
-GRID = 40
+GRID = 20
 HALF = {"m1": 80, "m2": 100}
 SPACE = {"m1": 180, "m2": 210}
 RAIL_SPACE = 220
 PAD = 145
-VIA_PITCH = 410
+VIA_PITCH = 500
 EDGE = 120
 STEP = {("m1", 0): 1, ("m1", 1): 3, ("m2", 0): 3, ("m2", 1): 1}
 VIA_COST = 600
