@@ -63,29 +63,29 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - area (um2)
      - against sg13g2_dfrbp_1
    * - uc_pgen2_x1
-     - 16
-     - 7.68
-     - 29.03
+     - 18
+     - 8.64
+     - 32.659
      - no kit reference
    * - uc_lcfff_x1
-     - 28
-     - 13.44
-     - 50.803
-     - area ratio 0.966 (goal lcfff_area_vs_dfrbp)
+     - 32
+     - 15.36
+     - 58.061
+     - area ratio 1.103 (goal lcfff_area_vs_dfrbp)
    * - sg13g2_dfrbp_1
      - 29
      - 13.92
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
 
-The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1. The drawn cell is one site narrower, and the goal passed in that run.
+The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1. The drawn cell is three sites wider and misses the goal, which stands on the pending list. Its keepers have 1 um channels and its discharge stacks 1 um devices, as the schematic sizing asks, and those set the width.
 
-Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebuilt checks in that run. The faults check had nothing to judge, because no fault is listed yet. The routed, logic, liberty, arcs, spec and goals checks fail, and each failing item stands in signoff's pending list with its reason. There is no block yet, the cells have no Liberty or Verilog yet, and the benches are not all written or do not yet meet their rows.
+Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. The routed, logic, liberty, arcs, spec and goals checks fail, and each failing item stands in signoff's pending list with its reason. There is no block yet, the cells have no Liberty or Verilog yet, and the benches are not all written or do not yet meet their rows.
 
 The VDDL island of uc_lcfff_x1
 ------------------------------
 
-uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.25 um, which leaves 9.19 um to the right edge.
+uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.25 um, which leaves 11.11 um to the right edge.
 
 NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 6.05 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
 
