@@ -56,13 +56,13 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
      - Keepers are sized at ss, -40 C and the lowest VDDL. The lcfff and lcsa error rows and the pgen2 rows run at three temperatures at each corner.
      - ``signoff run --only spec`` at all three temperatures, and a keeper bench printing a stack-to-keeper ratio above 1.2 at the sizing point.
-     - Open. Pulse generator and keeper sizing, covered by the pgen2 and lcfff_capture rows of signoff's spec check and by a keeper bench. Schematic benches for the sizing (pgen2, lcfff_capture, keeper) have been started and have no results yet.
+     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). In ``signoff run`` lcfff_errors is met at all six points, and lcfff_errors_low_vddl still misses 59 captures at slow and -40 C, so it stands on the pending list.
    * - R8
      - serious
      - The pulse after the falling clock edge peaked at only 85% of VDDH in the schematic trial. Widening the window to reach the specification's height takes the pulse from about 200 to 315 ps at typ and about 520 ps at slow, past the specification's width row, and fmax falls toward its floor because hold follows the pulse.
      - MP8, MN8 and their drivers are sized for height, and the first inverter alone sets the width, with 10 fF of P wiring in the bench. If the paper's structure cannot meet both rows, a static XOR-type pulse generator replaces it and the choice is recorded in this table.
      - The pgen2 bench on extracted netlists at slow gives height_pct of at least 90 and width_max_ps of at most 500 together, and lcfff fmax is at least 400 MHz.
-     - Open. Pulse generator and keeper sizing, as for R7.
+     - Partly closed. In ``signoff run`` on the extracted cells the lower pulse peak is 96.5 to 99.6% of VDDH over both corners and three temperatures, so pgen2_height is met. The wider pulse is 0.78 to 1.56 ns, past the specification's 500 ps at every point, so pgen2_width_max stands on the pending list while the pulse generator is sized.
    * - R9
      - serious (next release)
      - With an island costing about 12 sites, uc_lsup_x1 comes to 17 sites (30.8 um2) against its goal of 30 um2, and uc_lcebufn_x2 to 21 sites against twice sg13g2_ebufn_2 (20 sites).
