@@ -1,18 +1,26 @@
 .SUBCKT uc_pgen2_x1 P CLK VDD VSS
 *.PININFO CLK:I P:O VDD:B VSS:B
-* slow first inverter, which sets the pulse width
-MP4 c1 CLK VDD VDD sg13_lv_pmos m=1 w=230.00n l=1.00u ng=1
-MN4 c1 CLK VSS VSS sg13_lv_nmos m=1 w=250.00n l=1.00u ng=1
-* ckb after two inversions
-MP5 ckb c1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN5 ckb c1 VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-* cknot after three inversions
-MP6 cknot ckb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN6 cknot ckb VSS VSS sg13_lv_nmos m=1 w=230.00n l=130.00n ng=1
-* P follows ckb while CLK is low and cknot while CLK is high
-MP8 P CLK ckb VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN8 P CLK cknot VSS sg13_lv_nmos m=1 w=160.00n l=130.00n ng=1
-* transmission gate passes CLK while ckb and cknot lag it
-MP9 P ckb CLK VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN9 P cknot CLK VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+* clkb, the complement of CLK
+MP1 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MN1 clkb CLK VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+* a two-inverter delay sets the pulse width, and either edge passes one PMOS and one NMOS of it
+MP2 slow clkb VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN2 slow clkb VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP3 clkdb slow VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN3 clkdb slow VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* clkd, CLK after the delay
+MP9 clkd clkdb VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN9 clkd clkdb VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* y is low while CLK and its delayed copy clkd differ
+MN4 y CLK n1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MN5 n1 clkdb VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MN6 y clkb n2 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MN7 n2 clkd VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MP4 n3 CLK VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP5 n3 clkdb VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP6 y clkb n3 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP7 y clkd n3 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+* P drives the pulse to four flops
+MP8 P y VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n ng=1
+MN8 P y VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 .ENDS

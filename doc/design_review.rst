@@ -56,13 +56,13 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
      - Keepers are sized at ss, -40 C and the lowest VDDL. The lcfff and lcsa error rows and the pgen2 rows run at three temperatures at each corner.
      - ``signoff run --only spec`` at all three temperatures, and a keeper bench printing a stack-to-keeper ratio above 1.2 at the sizing point.
-     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). In ``signoff run`` lcfff_errors is met at all six points, and lcfff_errors_low_vddl still misses 59 captures at slow and -40 C, so it stands on the pending list.
+     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). With the static pulse generator of R8 the capture bench misses captures at slow and -40 C with the provisional VDDL of 0.72 V and passes at 0.81 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.81,0.9``, which also counted 2 misses at 0.9 V). lcfff_errors and lcfff_errors_low_vddl stand on the pending list until the VDDL sweep sets VDDL.
    * - R8
      - serious
      - The pulse after the falling clock edge peaked at only 85% of VDDH in the schematic trial. Widening the window to reach the specification's height takes the pulse from about 200 to 315 ps at typ and about 520 ps at slow, past the specification's width row, and fmax falls toward its floor because hold follows the pulse.
      - MP8, MN8 and their drivers are sized for height, and the first inverter alone sets the width, with 10 fF of P wiring in the bench. If the paper's structure cannot meet both rows, a static XOR-type pulse generator replaces it and the choice is recorded in this table.
      - The pgen2 bench on extracted netlists at slow gives height_pct of at least 90 and width_max_ps of at most 500 together, and lcfff fmax is at least 400 MHz.
-     - Partly closed. In ``signoff run`` on the extracted cells the lower pulse peak is 96.5 to 99.6% of VDDH over both corners and three temperatures, so pgen2_height is met. The wider pulse is 0.78 to 1.56 ns, past the specification's 500 ps at every point, so pgen2_width_max stands on the pending list while the pulse generator is sized.
+     - Closed with the plan's fallback. Schematic runs of the paper's structure with four flops and 10 fF on P could not meet both rows at slow. With the first inverter at 0.23/1.00 um, ``signoff sim`` of the pgen2 bench gave a lower peak of 92.3% at -40 C and a wider pulse of 1082 ps at 125 C. In scratch ngspice runs of the same bench circuit, widening that inverter to 1.00/1.00 um brought the pulse after the falling edge to 383 ps at 125 C with a peak of 59% at -40 C. uc_pgen2_x1 is therefore a static XOR-type generator, CLK against its copy delayed by four inverters. In ``signoff run`` on the extracted cells its narrower pulse is 242 to 416 ps, its wider pulse 270 to 461 ps and its lower peak at least 99.7% of VDDH at all six points.
    * - R9
      - serious (next release)
      - With an island costing about 12 sites, uc_lsup_x1 comes to 17 sites (30.8 um2) against its goal of 30 um2, and uc_lcebufn_x2 to 21 sites against twice sg13g2_ebufn_2 (20 sites).

@@ -63,9 +63,9 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - area (um2)
      - against sg13g2_dfrbp_1
    * - uc_pgen2_x1
-     - 18
-     - 8.64
-     - 32.659
+     - 28
+     - 13.44
+     - 50.803
      - no kit reference
    * - uc_lcfff_x1
      - 32
@@ -81,6 +81,11 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1. The drawn cell is three sites wider and misses the goal, which stands on the pending list. Its keepers have 1 um channels and its discharge stacks 1 um devices, as the schematic sizing asks, and those set the width.
 
 Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. The routed, logic, liberty, arcs, spec and goals checks fail, and each failing item stands in signoff's pending list with its reason. There is no block yet, the cells have no Liberty or Verilog yet, and the benches are not all written or do not yet meet their rows.
+
+The pulse generator
+-------------------
+
+uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2 um PMOS in two fingers drives P. P is high from each CLK edge until clkd follows it, so either edge passes one PMOS and one NMOS transition of the delay and the two pulses are nearly equal.
 
 The VDDL island of uc_lcfff_x1
 ------------------------------

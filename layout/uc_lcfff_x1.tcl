@@ -197,13 +197,13 @@ box 10.705 2.050 11.005 2.350
 paint poly
 box 3.060 2.930 3.190 3.150
 paint poly
-box 2.970 3.085 3.190 3.215
+box 2.970 3.000 3.190 3.300
 paint poly
 box 2.885 3.000 3.185 3.300
 paint poly
 box 4.760 2.930 4.890 3.150
 paint poly
-box 4.760 3.085 4.980 3.215
+box 4.760 3.000 4.980 3.300
 paint poly
 box 4.765 3.000 5.065 3.300
 paint poly
@@ -213,7 +213,7 @@ box 3.285 1.270 3.585 1.570
 paint poly
 box 4.450 1.420 4.580 1.930
 paint poly
-box 4.450 1.355 4.640 1.485
+box 4.450 1.270 4.640 1.570
 paint poly
 box 4.425 1.270 4.725 1.570
 paint poly

@@ -1,50 +1,59 @@
 from uccelldecks.layout.canvas import Canvas
 from uccelldecks.layout.router import Router
 
-SPREAD = 180
-PASS_SPREAD = 360
-PASS_SHIFT = 200
+SPREAD = 200
+GAP = 600
 CHANNEL_CLEAR = 220
-STACKED_SHIFT = 400
+TOP = 3300
+BOTTOM = 480
+
+
+def edges(strip):
+    bottoms, tops = zip(*(strip.bottom_top(height) for span, height in strip.shapes))
+    return min(bottoms), max(tops)
 
 
 def pgen2_x1(circuit):
-    canvas = Canvas(circuit, sites=18)
+    canvas = Canvas(circuit, sites=28)
     canvas.frame()
-
-    # chain and pass devices share one column pitch in both rows
     spread = {"*": SPREAD}
-    upper = canvas.strip("p", 200, 3300, ["CLK", "MP9", "P", "MP8", "ckb", "MP5", "VDD", "MP4", "c1"],
-                         {**spread, "MP9": PASS_SPREAD})
-    lower = canvas.strip("n", 200, 480, ["CLK", "MN9", "P", "MN8", "cknot", "MN6", "VSS", "MN4", "c1"],
-                         {**spread, "MN9": PASS_SPREAD})
-    upper_b = canvas.strip("p", upper.right + 600, 3300, ["VDD", "MP6", "cknot"], spread)
-    lower_b = canvas.strip("n", upper.right + 600, 480, ["VSS", "MN5.1", "ckb", "MN5.2", "VSS"], spread)
-    canvas.tie(upper, lower, upper_b, lower_b)
 
-    # the wide spread lets gate contacts sit at the least distance from the diffusion
-    canvas.join_gates("MP8", "MN8")
-    canvas.join_gates("MP4", "MN4")
-    for device in ("MN5.1", "MN5.2"):
-        canvas.gate_contact(device)
-    low = max(lower.bottom_top(height)[1] for span, height in lower.shapes) + CHANNEL_CLEAR
-    high = min(upper.bottom_top(height)[0] for span, height in upper.shapes) - CHANNEL_CLEAR
-    canvas.gate_contact("MP6", y=min(upper_b.bottom_top(height)[0] for span, height in upper_b.shapes) - CHANNEL_CLEAR)
-    for device in ("MN8", "MN4"):
-        canvas.gate_contact(device, y=low)
+    # inverter pairs, the fast inverter first and the slow one second
+    x = 200
+    pairs = []
+    for upper_items, lower_items in ((["clkb", "MP1", "VDD", "MP2", "slow"], ["clkb", "MN1", "VSS", "MN2", "slow"]),
+                                     (["clkd", "MP9", "VDD", "MP3", "clkdb"], ["clkd", "MN9", "VSS", "MN3", "clkdb"])):
+        upper = canvas.strip("p", x, TOP, upper_items, spread)
+        lower = canvas.strip("n", x, BOTTOM, lower_items, spread)
+        pairs.append((upper, lower))
+        x = max(upper.right, lower.right) + GAP
 
-    # MP5 and MN6 share a column, so MN6's contact steps aside under the short NMOS columns
-    canvas.gate_contact("MP5", y=high)
-    canvas.gate_contact("MN6", y=low, dx=STACKED_SHIFT)
+    # the XNOR's pull-up and pull-down take their gates in one order, so that each pair shares a gate line
+    pull_up = canvas.strip("p", x, TOP, ["n3", "MP5", "VDD", "MP4", "n3", "MP6", "y", "MP7", "n3"], spread)
+    pull_down = canvas.strip("n", x, BOTTOM, ["VSS", "MN5", "n1", "MN4", "y", "MN6", "n2", "MN7", "VSS"],
+                             spread, contact_all=True)
+    x = max(pull_up.right, pull_down.right) + GAP
 
-    # the pass gates' contacts stand apart on both sides of their gate line
-    canvas.gate_contact("MP9", y=high, dx=-PASS_SHIFT)
-    canvas.gate_contact("MN9", y=low, dx=PASS_SHIFT)
+    # output driver, MP8 in two fingers
+    output_upper = canvas.strip("p", x, TOP, ["VDD", "MP8.1", "P", "MP8.2", "VDD"], spread)
+    output_lower = canvas.strip("n", x, BOTTOM, ["VSS", "MN8", "P"], spread)
+    canvas.tie(*canvas.strips)
 
-    # pins on the lower contact columns
-    for net in ("CLK", "P"):
-        x, (bottom, top) = lower.column(net)
-        canvas.pin(net, (x - 80, bottom + 70, x + 80, top - 70))
+    # gate contacts in the channel
+    strips = canvas.strips
+    low = max(edges(strip)[1] for strip in strips if strip.kind == "n") + CHANNEL_CLEAR
+    high = min(edges(strip)[0] for strip in strips if strip.kind == "p") - CHANNEL_CLEAR
+    for upper, lower in (("MP1", "MN1"), ("MP2", "MN2"), ("MP9", "MN9"), ("MP3", "MN3"), ("MP8.1", "MN8"),
+                         ("MP4", "MN4"), ("MP6", "MN6"), ("MP7", "MN7"), ("MP5", "MN5")):
+        canvas.join_gates(upper, lower)
+        canvas.gate_contact(lower, y=low)
+    canvas.gate_contact("MP8.2", y=high)
 
-    Router(canvas).route_all(["P", "ckb", "cknot", "c1", "CLK"])
+    # pins
+    clock = canvas.gate_x("MN1")[0]
+    canvas.pin("CLK", (clock - 150, low - 150, clock + 150, low + 150))
+    centre, (bottom, top) = output_lower.column("P")
+    canvas.pin("P", (centre - 80, bottom + 70, centre + 80, top - 70))
+
+    Router(canvas).route_all(["n3", "y", "P", "clkb", "clkd", "clkdb", "slow", "CLK"])
     return canvas

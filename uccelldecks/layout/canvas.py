@@ -140,7 +140,7 @@ class Canvas:
             raise LayoutError(f"empty {layer} box {box} in {self.name}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
 
-    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None):
+    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None, contact_all=False):
         devices = self.circuit.devices
         widths, lengths = {}, {}
         # a device drawn as several fingers is named NAME.N in the strip and shares its width among them
@@ -164,7 +164,7 @@ class Canvas:
             net = items[index]
             near = {item.split(".")[0] for item in items[max(0, index - 1):index + 2]}
             outside = [t for t in self.circuit.terminals(net) if t[0] not in near]
-            contacted.append(bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
+            contacted.append(contact_all or bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
         flags = {index: contacted[index // 2] for index in range(0, len(items), 2)}
         strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {})
         if not draw:
@@ -223,7 +223,10 @@ class Canvas:
         turn = y if bend is None else bend
         edge = top if y > top else bottom
         self.add("poly", (left, min(edge, turn), right, max(edge, turn)), net)
-        if dx:
+        if dx and bend is None:
+            # the jog is as tall as the pad, so that no notch opens between the pad and the gate line
+            self.add("poly", (min(x, cx) - 65, y - POLY_PAD // 2, max(x, cx) + 65, y + POLY_PAD // 2), net)
+        elif dx:
             self.add("poly", (min(x, cx) - 65, turn - 65, max(x, cx) + 65, turn + 65), net)
             if turn != y:
                 # as wide as the pad, so that the turn leaves no notch above it
@@ -234,14 +237,16 @@ class Canvas:
         return cx, y
 
     def join_gates(self, upper, lower):
+        # the gate lines join over the span they share, so gates of unequal length join too
         x1, strip1 = self.gate_x(upper)
         x2, strip2 = self.gate_x(lower)
         left, right, width1 = strip1.gates[upper]
-        if (left, right) != strip2.gates[lower][:2] or self.gate_nets[upper] != self.gate_nets[lower]:
+        low, high, width2 = strip2.gates[lower]
+        if min(right, high) - max(left, low) < 130 or self.gate_nets[upper] != self.gate_nets[lower]:
             raise LayoutError(f"{upper} and {lower} do not share a gate line")
         bottom = strip1.bottom_top(width1)[0]
-        top = strip2.bottom_top(strip2.gates[lower][2])[1]
-        self.add("poly", (left, top, right, bottom), self.gate_nets[upper])
+        top = strip2.bottom_top(width2)[1]
+        self.add("poly", (max(left, low), top, min(right, high), bottom), self.gate_nets[upper])
 
     def poly(self, net, points, width=130):
         self._path("poly", net, points, width)
