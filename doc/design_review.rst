@@ -56,7 +56,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
      - Keepers are sized at ss, -40 C and the lowest VDDL. The lcfff and lcsa error rows and the pgen2 rows run at three temperatures at each corner.
      - ``signoff run --only spec`` at all three temperatures, and a keeper bench printing a stack-to-keeper ratio above 1.2 at the sizing point.
-     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). With the static pulse generator of R8 the capture bench misses captures at slow and -40 C with the provisional VDDL of 0.72 V and passes at 0.81 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.81,0.9``, which also counted 2 misses at 0.9 V). lcfff_errors and lcfff_errors_low_vddl stand on the pending list until the VDDL sweep sets VDDL.
+     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). The project's rows keeper_x, keeper_s and keeper_set hold each ratio to at least 1.2 there in every ``signoff run``. With the static pulse generator of R8 the capture bench misses captures at slow and -40 C with the provisional VDDL of 0.72 V and passes at 0.81 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.81,0.9``, which also counted 2 misses at 0.9 V). lcfff_errors and lcfff_errors_low_vddl stand on the pending list until the VDDL sweep sets VDDL.
    * - R8
      - serious
      - The pulse after the falling clock edge peaked at only 85% of VDDH in the schematic trial. Widening the window to reach the specification's height takes the pulse from about 200 to 315 ps at typ and about 520 ps at slow, past the specification's width row, and fmax falls toward its floor because hold follows the pulse.
