@@ -35,7 +35,7 @@ def pgen2_x1(circuit):
     x = max(pull_up.right, pull_down.right) + GAP
 
     # output driver, MP8 in two fingers
-    output_upper = canvas.strip("p", x, TOP, ["VDD", "MP8.1", "P", "MP8.2", "VDD"], spread)
+    canvas.strip("p", x, TOP, ["VDD", "MP8.1", "P", "MP8.2", "VDD"], spread)
     output_lower = canvas.strip("n", x, BOTTOM, ["VSS", "MN8", "P"], spread)
     canvas.tie(*canvas.strips)
 

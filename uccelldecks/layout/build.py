@@ -10,7 +10,7 @@ import klayout.db as db
 from uccelldecks import cdl
 from uccelldecks.cells import FAMILIES, RELEASES
 from uccelldecks.layout import lef
-from uccelldecks.layout.canvas import BAND, HEIGHT, TAP_BAND, WELL_SPACE, Canvas, LayoutError
+from uccelldecks.layout.canvas import BAND, HEIGHT, TAP_BAND, WELL_SPACE, LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 PAINT_ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "nmos", "pmos",
@@ -43,7 +43,7 @@ def tcl(canvas):
         lines.append(f"port make {ports.index(name) + 1}")
         lines.append(f"port use {use}")
     lines += ["", f"property FIXED_BBOX {{0 0 {microns(canvas.width)} {microns(HEIGHT)}}}",
-              f"select top cell", f"save {canvas.name}", f"gds write {canvas.name}.gds", "quit -noprompt", ""]
+              "select top cell", f"save {canvas.name}", f"gds write {canvas.name}.gds", "quit -noprompt", ""]
     return "\n".join(lines)
 
 

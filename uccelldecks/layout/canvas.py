@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from uccelldecks import cdl
+import klayout.db as db
+
 
 SITE = 480
 HEIGHT = 3780
@@ -282,7 +283,6 @@ class Canvas:
         self.labels.append((name, layer, box))
 
     def close(self):
-        import klayout.db as db
         gaps = {"m1": 90, "m2": 105}
         kept = [shape for shape in self.shapes if shape.layer not in gaps or shape.net is None]
         for layer, gap in gaps.items():
