@@ -19,8 +19,7 @@ vd1low d1inlow 0 pulse(0 {vddl - 0.05} 8.5n 50p 50p 14.95n 25n)
 vd2low d2inlow 0 pulse({vddl - 0.05} 0 13.5n 50p 50p 9.95n 25n)
 vd3low d3inlow 0 pulse(0 {vddl - 0.05} 13.5n 50p 50p 9.95n 25n)
 
-* CLK drives P through the transmission gate during the pulse after a rising edge, so
-* it comes from an inverter of clock-buffer strength.
+* CLK comes from an inverter of clock-buffer strength, as a clock tree would drive it.
 .subckt workload clkin d0in d1in d2in d3in q0 q1 q2 q3 d0 d1 d2 d3 vdd vddl
 xclk clk clkin vdd 0 sg13g2_inv_4
 xd0 d0 d0in vddl 0 sg13g2_inv_1

@@ -4,8 +4,7 @@ vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * clock rises at 0.2 ns and falls at 2.2 ns, D held low
-* CLK drives P through the transmission gate during the pulse after a rising edge, so
-* it comes from an inverter of clock-buffer strength.
+* CLK comes from an inverter of clock-buffer strength, as a clock tree would drive it.
 vclk clkin 0 pulse({vdd} 0 0.2n 50p 50p 1.95n 4n)
 xclk clk clkin vdd 0 sg13g2_inv_4
 xd d vddl vddl 0 sg13g2_inv_1

@@ -3,7 +3,7 @@
 * clkb, the complement of CLK
 MP1 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MN1 clkb CLK VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-* a two-inverter delay sets the pulse width, and either edge passes one PMOS and one NMOS of it
+* the pulse lasts three inverter delays, CLK to clkdb after a rising edge and clkb to clkd after a falling one
 MP2 slow clkb VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MN2 slow clkb VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP3 clkdb slow VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1

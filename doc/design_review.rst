@@ -56,13 +56,13 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - A keeper fight is hardest when cold, because the stack's NMOS with a VDDL gate weaken as they cool and the keeper does not. At ss the stack-to-keeper current ratio falls from 0.122 at 125 C to 0.059 at the cold end of the range (0.056 at sf), so a keeper that loses by 1.4x there wins at ss and 25 C, and no planned corner was cold.
      - Keepers are sized at ss, -40 C and the lowest VDDL. The lcfff and lcsa error rows and the pgen2 rows run at three temperatures at each corner.
      - ``signoff run --only spec`` at all three temperatures, and a keeper bench printing a stack-to-keeper ratio above 1.2 at the sizing point.
-     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). The project's rows keeper_x, keeper_s and keeper_set hold each ratio to at least 1.2 there in every ``signoff run``. With the static pulse generator of R8 the capture bench misses captures at slow and -40 C with the provisional VDDL of 0.72 V and passes at 0.81 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.81,0.9``, which also counted 2 misses at 0.9 V). lcfff_errors and lcfff_errors_low_vddl stand on the pending list until the VDDL sweep sets VDDL.
+     - Partly closed. The keeper bench on the extracted cell at slow, -40 C and VDDL 50 mV below the slow corner's value gives stack-to-keeper ratios of 2.61 for X, 2.99 for S and 3.83 for MP3 against MN7 (``signoff sim signoff/uccelldecks.toml keeper --corner slow --at temp=-40``). The project's rows keeper_x, keeper_s and keeper_set hold each ratio to at least 1.2 there in every ``signoff run``. With the static pulse generator of R8, ``signoff run`` counts wrong captures at slow at -40 and 25 C, and with VDDL 50 mV low also at typ at -40 and 25 C and at slow at all three temperatures. At slow and -40 C the captures pass at a VDDL of 0.81 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.81,0.9``, which also counted 2 misses at 0.9 V). Both capture rows stand on the pending list until the VDDL sweep and P1 below are settled.
    * - R8
      - serious
      - The pulse after the falling clock edge peaked at only 85% of VDDH in the schematic trial. Widening the window to reach the specification's height takes the pulse from about 200 to 315 ps at typ and about 520 ps at slow, past the specification's width row, and fmax falls toward its floor because hold follows the pulse.
      - MP8, MN8 and their drivers are sized for height, and the first inverter alone sets the width, with 10 fF of P wiring in the bench. If the paper's structure cannot meet both rows, a static XOR-type pulse generator replaces it and the choice is recorded in this table.
      - The pgen2 bench on extracted netlists at slow gives height_pct of at least 90 and width_max_ps of at most 500 together, and lcfff fmax is at least 400 MHz.
-     - Closed with the plan's fallback. Schematic runs of the paper's structure with four flops and 10 fF on P could not meet both rows at slow. With the first inverter at 0.23/1.00 um, ``signoff sim`` of the pgen2 bench gave a lower peak of 92.3% at -40 C and a wider pulse of 1082 ps at 125 C. In scratch ngspice runs of the same bench circuit, widening that inverter to 1.00/1.00 um brought the pulse after the falling edge to 383 ps at 125 C with a peak of 59% at -40 C. uc_pgen2_x1 is therefore a static XOR-type generator, CLK against its copy delayed by four inverters. In ``signoff run`` on the extracted cells its narrower pulse is 242 to 416 ps, its wider pulse 270 to 461 ps and its lower peak at least 99.7% of VDDH at all six points.
+     - Partly closed with the plan's fallback. Schematic runs of the paper's structure with four flops and 10 fF on P could not meet both rows at slow. With the first inverter at 0.23/1.00 um, ``signoff sim`` of the pgen2 bench gave a lower peak of 92.3% at -40 C and a wider pulse of 1082 ps at 125 C. In scratch ngspice runs of the same bench circuit, widening that inverter to 1.00/1.00 um brought the pulse after the falling edge to 383 ps at 125 C with a peak of 59% at -40 C. uc_pgen2_x1 is therefore a static XOR-type generator, CLK against its copy delayed by four inverters. In ``signoff run`` on the extracted cells its narrower pulse is 242 to 416 ps, its wider pulse 270 to 461 ps and its lower peak at least 99.7% of VDDH at all six points. The row's fmax part waits for the lcfff bench, and the review of the change below found that the flop needs a wider pulse than this at low VDDL (P1) and a longer hold than the plan's estimate (P2).
    * - R9
      - serious (next release)
      - With an island costing about 12 sites, uc_lsup_x1 comes to 17 sites (30.8 um2) against its goal of 30 um2, and uc_lcebufn_x2 to 21 sites against twice sg13g2_ebufn_2 (20 sites).
@@ -164,3 +164,59 @@ A second review of the plan, read without simulation, raised four cases. Each wa
      - A setup or hold trial passes only when Q is correct and its delay is within 10% of the delay with early, stable data.
      - characterisation
      - Open, not built.
+
+
+Review of the pulse generator change
+------------------------------------
+
+Replacing the paper's pulse generator with the static XOR-type generator changes the design, so one reviewer who had no part in the change read it and simulated it with ngspice on the extracted netlists of the project's signoff run. The reviewer found no glitch on P between pulses at typ and slow, -40 and 125 C and CLK slews of 20 ps to 1.26 ns, a pulse after both edges at all six bench points, and no hazard in the XNOR. The findings follow, each with the run that showed it and the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - status
+   * - P1
+     - serious
+     - With ideal pulses at ss and VDDL 0.72 V the flop needs 600 to 700 ps of pulse to write a 1 at -40 C, 440 to 450 ps at 25 C and 300 to 350 ps at 125 C, so no generator within the 500 ps row serves it at -40 C, and at the other points the narrower pulse decides the VDDL.
+     - Measure the flop's least pulse width as a figure and hold the narrower pulse above it with margin at every point that the VDDL sweep judges, or speed up the flop's write.
+     - Open. The VDDL sweep and the lcfff bench. Listed.
+   * - P2
+     - serious
+     - P ends 557 to 692 ps after CLK at slow, and at slow, 125 C and 0.72 V D must hold about 850 to 900 ps after the edge. A scaled capture bench of the reviewer's passed 250 MHz and failed 280 MHz there (350 and 400 MHz at 0.81 V), against the lcfff_fmax row of at least 400 MHz and the plan's estimate of 474 MHz.
+     - Replace the estimate by the measured CLK to P delay plus the flop's hold, and shorten the start of the pulse after a falling edge.
+     - Open. The lcfff bench and characterisation. Listed.
+   * - P3
+     - minor
+     - At slow and 25 C, CLK high for 100 ps gives a runt of 40%, high for 200 to 400 ps merges both pulses into one of up to 930 ps, and low for 100 ps gives no pulse.
+     - A min_pulse_width on CLK, high and low, in the Liberty.
+     - Open. Characterisation. Listed.
+   * - P4
+     - minor
+     - At slow and 25 C the wider pulse grows from 461 ps at a CLK slew of 20 ps to 543 ps at 1.8 ns, past the 500 ps row.
+     - A max_transition of about 1 ns on CLK in the Liberty and the SDC, and a pulse bench case at that slew.
+     - Open. Characterisation and the block. Listed.
+   * - P5
+     - minor
+     - With 30 fF of P wiring in place of 10 fF the lower peak falls to 88.6% at slow and 25 C.
+     - A max_capacitance on P, which case S1 asks for too.
+     - Open. The block. Listed.
+   * - P6
+     - minor
+     - The generator and its CLK driver take 163 fJ a cycle at typ and 25 C after extraction, 138 fJ in the schematic against 111 fJ for the paper's structure, and the cell grew from 18 to 28 sites.
+     - Check the quarter share against the flop's energy row once the lcfff bench exists, and shrink the chain if needed.
+     - Open. The lcfff bench. Listed.
+   * - P7
+     - minor
+     - Comments and documents still described the transmission gate and a two-inverter delay.
+     - Correct them.
+     - Closed. The bench comments, the schematic comment and the library document now describe the static generator.
+   * - P8
+     - minor
+     - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
+     - Let the devices set the delay, for example with longer channels in the middle inverters.
+     - Open. The next resizing of the generator. Listed.

@@ -85,7 +85,7 @@ Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebui
 The pulse generator
 -------------------
 
-uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2 um PMOS in two fingers drives P. P is high from each CLK edge until clkd follows it, so either edge passes one PMOS and one NMOS transition of the delay and the two pulses are nearly equal.
+uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2 um PMOS in two fingers drives P. P rises after each CLK edge and falls three inverter delays later, at clkdb after a rising edge and at clkd after a falling one. Either edge passes one PMOS and one NMOS transition of the two middle inverters, and the review of the change measured 28 to 46 ps between the two pulses. The device names of the architecture's description of the paper's circuit do not apply to this cell.
 
 The VDDL island of uc_lcfff_x1
 ------------------------------
