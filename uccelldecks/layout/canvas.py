@@ -249,9 +249,6 @@ class Canvas:
         top = strip2.bottom_top(width2)[1]
         self.add("poly", (max(left, low), top, min(right, high), bottom), self.gate_nets[upper])
 
-    def poly(self, net, points, width=130):
-        self._path("poly", net, points, width)
-
     def m1(self, net, points, width=METAL1):
         self._path("m1", net, points, width)
 
@@ -297,10 +294,8 @@ class Canvas:
                     # a lone via pad on a one-contact column falls short of M1.d, so it is lengthened upwards
                     if layer == "m1" and polygon.area() < METAL1_AREA:
                         box = polygon.bbox()
-                        grown = db.Box(box.left, box.bottom, box.right, box.bottom + -(-METAL1_AREA // box.width()) + 10)
-                        polygon = db.Polygon(grown) if polygon.is_box() else polygon
-                        if not polygon.is_box():
-                            kept.append(Shape(layer, (grown.left, grown.bottom, grown.right, grown.top), net))
+                        top = box.bottom + -(-METAL1_AREA // box.width()) + 10
+                        kept.append(Shape(layer, (box.left, box.bottom, box.right, top), net))
                     for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                         box = piece.bbox()
                         kept.append(Shape(layer, (box.left, box.bottom, box.right, box.top), net))
