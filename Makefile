@@ -6,7 +6,6 @@ UCCELLDECKS := $(BIN)/python -m uccelldecks.cli
 CONFIG := signoff/uccelldecks.toml
 SUPPLIES := VDDH,VDDL
 KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-CORE := uc_pgen2_x1 uc_lcfff_x1
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all setup cells views domains kit-domains signoff test clean
@@ -26,11 +25,9 @@ views: cells
 	cp build/layout/*.tcl layout/
 	cp build/lef/*.lef lef/
 
-# every finding on the library gates; D4 places kit neighbours beside each cell in both flips
+# every finding on the library gates; D4 places kit neighbours beside each row cell in both flips
 domains: setup
-	$(call TIMED,mkdir -p build/domains && for cell in $(CORE); do \
-	  $(UCCELLDECKS) check domains build/gds/$$cell.gds --supplies $(SUPPLIES) --report build/domains/$$cell || exit 1; \
-	done,domains)
+	$(call TIMED,mkdir -p build/domains && $(UCCELLDECKS) check domains build/gds/uccelldecks.gds --supplies $(SUPPLIES) --report build/domains/uccelldecks,domains)
 
 # findings on the kit's own library are reported and never gate, but the deck must run
 kit-domains: setup

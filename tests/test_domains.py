@@ -9,8 +9,9 @@ import klayout.rdb as rdb
 import pytest
 
 from cases import domains_layouts as cases
+from cases import library_mutations as mutations
 from uccelldecks import cdl, cli
-from uccelldecks.decks import domains
+from uccelldecks.decks import domains, trace
 from uccelldecks.decks.extract import extract
 from uccelldecks.layout import build
 
@@ -224,7 +225,7 @@ def test_island_tied_to_the_rail(tmp_path):
 def test_untied_island(tmp_path):
     result, report = run(tmp_path, cases.well_supplies(False, tie=None), pins=D_HIGH)
     assert result == 1
-    assert "holds PMOS on VDDL and is tied to no supply" in findings(report, "D2")[0]
+    assert "holds 1 PMOS on VDDL and is tied to no supply" in findings(report, "D2")[0]
 
 
 @pytest.mark.parametrize("options, status", [
@@ -296,6 +297,48 @@ def test_island_outside_the_window(tmp_path):
 def test_island_needs_the_kit(tmp_path):
     result, report = run(tmp_path, cases.island_cell(3.39), "--kit", str(tmp_path / "nokit.gds"))
     assert result == 2
+
+
+@pytest.mark.parametrize("supply", [None, "VDDL", "VSS", "VDD"])
+def test_signal_port_on_a_supply(tmp_path, supply):
+    result, report = run(tmp_path, cases.port_on_supply(supply), pins={"D": "VDDH", "Q": "VDDH"})
+    assert report["errors"] == []
+    if supply is None:
+        assert result == 0
+        assert findings(report, "D3") == []
+    else:
+        assert result == 1
+        assert f"signal port Q on the supply net {supply}" in findings(report, "D3")
+
+
+def test_supply_label_is_no_signal_port(tmp_path):
+    # the VDDL pin label itself sits on the VDDL net and must not count as a port on a supply
+    result, report = run(tmp_path, cases.port_on_supply(None), pins={"D": "VDDH", "Q": "VDDH"})
+    assert not any("signal port" in message for message in findings(report, "D3"))
+
+
+DUAL_SUPPLY = [(cases.well_supplies(False), D_HIGH, 0), (cases.vddl_driver(), {}, 1)]
+
+
+@pytest.mark.parametrize("case, pins, status", DUAL_SUPPLY)
+def test_dual_supply_cell_without_a_boundary(tmp_path, case, pins, status):
+    result, report = run(tmp_path, cases.without_boundary(case), pins=pins)
+    assert result == status
+    assert report["errors"] == []
+    assert len(findings(report, "D1")) == status
+    assert any(note.startswith("D4: island on VDDL") and "um to the VDDH NWell" in note for note in notes(report))
+    assert any("window is not applied in uc_domains_test, which is not a row cell" in note for note in notes(report))
+
+
+@pytest.mark.parametrize("case, pins, status", DUAL_SUPPLY)
+def test_flattened_block_without_a_boundary(tmp_path, case, pins, status):
+    gds = cases.flattened(tmp_path / "block.gds", cases.without_boundary(case))
+    result, report = check(tmp_path, gds, ports=pins)
+    assert result == status
+    assert [cell["cell"] for cell in report["cells"]] == ["uc_domains_block"]
+    assert len(findings(report, "D1")) == 2 * status
+    assert sum(note.startswith("D4: island on VDDL") for note in notes(report)) == 2
+    assert any("window is not applied in uc_domains_block" in note for note in notes(report))
 
 
 def test_supply_net_names(tmp_path):
@@ -458,24 +501,89 @@ def test_kit_library_never_exits_2(tmp_path):
     assert not report["gating"]
 
 
-def test_built_library_is_clean(tmp_path):
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
     # the same command as `make cells`, written to a folder of the test's own
-    assert build.build_cells("core", str(tmp_path / "build")) == 0
-    for name in ("uc_pgen2_x1", "uc_lcfff_x1"):
-        start = time.monotonic()
-        result, report = check(tmp_path, tmp_path / "build" / "gds" / f"{name}.gds")
-        print(f"{name}: {time.monotonic() - start:.1f} s")
-        assert result == 0, report
-        assert report["errors"] == []
+    out = tmp_path_factory.mktemp("library")
+    assert build.build_cells("core", str(out)) == 0
+    return out / "gds"
+
+
+@pytest.fixture(scope="module")
+def canvases():
+    return {name: build.draw(name) for name in ("uc_pgen2_x1", "uc_lcfff_x1")}
+
+
+def test_built_library_is_clean(tmp_path, library):
+    start = time.monotonic()
+    result, report = check(tmp_path, library / "uccelldecks.gds")
+    print(f"library: {time.monotonic() - start:.1f} s")
+    assert result == 0, report
+    assert sorted(cell["cell"] for cell in report["cells"]) == ["uc_lcfff_x1", "uc_pgen2_x1"]
+
+
+@pytest.mark.parametrize("cut", [False, True])
+def test_island_tie_cut(tmp_path, library, cut):
+    gds = library / "uc_lcfff_x1.gds"
+    if cut:
+        assert mutations.cut_island_tie(gds, tmp_path / "cut.gds", "uc_lcfff_x1") > 0
+        gds = tmp_path / "cut.gds"
+    result, report = check(tmp_path, gds)
+    assert result == int(cut)
+    assert len(findings(report, "D2")) == int(cut)
+    if cut:
+        assert "is tied to no supply" in findings(report, "D2")[0]
+    assert findings(report, "D4") == []
+
+
+@pytest.mark.parametrize("shift, too_close", [(0.0, False), (0.005, True), (0.2, True)])
+def test_untied_island_moved_toward_the_vddh_well(tmp_path, library, shift, too_close):
+    mutations.cut_island_tie(library / "uc_lcfff_x1.gds", tmp_path / "cut.gds", "uc_lcfff_x1")
+    assert mutations.move_island(tmp_path / "cut.gds", tmp_path / "moved.gds", "uc_lcfff_x1", shift) == 1
+    result, report = check(tmp_path, tmp_path / "moved.gds")
+    assert result == 1
+    assert len(findings(report, "D2")) == 1
+    assert len(findings(report, "D4")) == int(too_close)
+    if too_close:
+        assert findings(report, "D4")[0].startswith("untied NWell")
+        assert f"{1.8 - shift:.3f} um to the VDDH NWell" in findings(report, "D4")[0]
+
+
+@pytest.mark.parametrize("strapped", [False, True])
+def test_vddl_strapped_to_inner_nets_and_a_port(tmp_path, library, canvases, strapped):
+    gds = library / "uc_lcfff_x1.gds"
+    if strapped:
+        mutations.strap(gds, tmp_path / "strap.gds", canvases["uc_lcfff_x1"], ["VDDL", "db", "D", "qb"])
+        gds = tmp_path / "strap.gds"
+    result, report = check(tmp_path, gds)
+    assert result == int(strapped)
+    assert report["errors"] == []
+    if strapped:
+        assert "signal port D on the supply net VDDL" in findings(report, "D3")
+        assert any("swings to VDDL, source side VDDH" in message or "VDDH PMOS gates" in message
+                   for message in findings(report, "D1"))
+    else:
+        assert findings(report, "D1") == findings(report, "D3") == []
+
+
+@pytest.mark.parametrize("cell, port, supply", [
+    ("uc_lcfff_x1", "P", "VDDL"), ("uc_lcfff_x1", "Q", "VSS"), ("uc_pgen2_x1", "P", "VSS"),
+])
+def test_built_port_shorted_to_a_supply(tmp_path, library, canvases, cell, port, supply):
+    mutations.strap(library / f"{cell}.gds", tmp_path / "short.gds", canvases[cell], [supply, port])
+    result, report = check(tmp_path, tmp_path / "short.gds")
+    assert result == 1
+    assert report["errors"] == []
+    assert f"signal port {port} on the supply net {supply}" in findings(report, "D3")
 
 
 def test_lowest_level_ignores_caps_behind_a_net():
     # start 0 reaches 1 at level 3, and 2 only through the cap of 1 beyond 1
     edges = [(0, 1, 3), (1, 2, 1)]
-    assert domains.lowest_levels(3, edges, 0)[1:] == [3, 1]
+    assert trace.lowest_levels(3, edges, 0)[1:] == [3, 1]
 
 
 def test_lowest_level_takes_caps_on_a_loop():
     # 1, 2 and 3 form a loop, so a simple path to 2 can run through the cap of 1 on the far side
     edges = [(0, 1, 3), (1, 2, float("inf")), (2, 3, 1), (3, 1, float("inf")), (2, 4, float("inf"))]
-    assert domains.lowest_levels(5, edges, 0)[1:] == [3, 1, 1, 1]
+    assert trace.lowest_levels(5, edges, 0)[1:] == [3, 1, 1, 1]

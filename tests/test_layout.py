@@ -292,3 +292,39 @@ def test_unknown_cell_builds_nothing(tmp_path, monkeypatch, capsys):
     assert built == []
     assert not (tmp_path / "out").exists()
     assert "no layout description for uc_none_x1" in capsys.readouterr().err
+
+
+def write_cell(folder, name, dbu=0.001):
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 960, 3780))
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "gds" / f"{name}.gds"))
+
+
+def test_library_holds_each_cell(tmp_path, monkeypatch, capsys):
+    def build_cell(name, out):
+        write_cell(tmp_path, name)
+        return Canvas(inverter(tmp_path), sites=2)
+
+    monkeypatch.setattr(build, "build_cell", build_cell)
+    assert build.build_cells("core", tmp_path) == 0
+    library = tmp_path / "gds" / "uccelldecks.gds"
+    assert f"build: library {library}" in capsys.readouterr().out
+
+    # each built cell is a top cell with its shapes
+    layout = db.Layout()
+    layout.read(str(library))
+    assert layout.dbu == 0.001
+    assert sorted(cell.name for cell in layout.top_cells()) == sorted(RELEASES["core"])
+    for name in RELEASES["core"]:
+        shapes = db.Region(layout.cell(name).shapes(layout.layer(8, 0)))
+        assert (shapes ^ db.Region(db.Box(0, 0, 960, 3780))).is_empty()
+
+
+def test_library_refuses_mixed_units(tmp_path):
+    write_cell(tmp_path, "uc_pgen2_x1")
+    write_cell(tmp_path, "uc_lcfff_x1", dbu=0.005)
+    with pytest.raises(LayoutError, match="database unit"):
+        build.write_library(["uc_pgen2_x1", "uc_lcfff_x1"], tmp_path)

@@ -11,16 +11,13 @@ def main(argv=None):
     build.add_argument("--out", default="build", help="folder for GDS, .mag and logs")
 
     check = commands.add_parser("check", help="run a deck")
-    check.add_argument("deck", choices=["island", "domains"])
+    check.add_argument("deck", choices=["domains"])
     check.add_argument("rest", nargs=argparse.REMAINDER)
 
     args = parser.parse_args(argv)
     if args.command == "build":
         from uccelldecks.layout.build import build_cells
         return build_cells(args.cells, args.out)
-    if args.deck == "island":
-        from uccelldecks import island
-        return island.main(args.rest)
     if args.deck == "domains":
         from uccelldecks.decks import domains
         return domains.main(args.rest)

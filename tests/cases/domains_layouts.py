@@ -27,13 +27,14 @@ VDDH_WELL = (1.75, 4.17)
 
 
 class Sketch:
-    def __init__(self, layout, name=NAME, sites=24, well=VDDH_WELL, split=None, vdd_label=True):
+    def __init__(self, layout, name=NAME, sites=24, well=VDDH_WELL, split=None, vdd_label=True, boundary=True):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.width = sites * SITE
         self.tracks = {}
         self.next_x = 0.90
-        self.box(PR_BOUNDARY, 0, 0, self.width, HEIGHT)
+        if boundary:
+            self.box(PR_BOUNDARY, 0, 0, self.width, HEIGHT)
         self.rails(vdd_label)
         if split is not None:
             # the VDDH well stops at x = split and leaves only its tap strip above an island beyond
@@ -331,6 +332,40 @@ def island_cell(well_bottom, island=(2.40, 0.39, 3.40, 1.59)):
         sketch.island(x0, y0, x1, y1, tie=None)
         sketch.tap("VDDL", (x0 + x1) / 2, (y0 + y1) / 2)
     return dict(build=build, well=(well_bottom, 4.17), sites=20)
+
+
+def port_on_supply(supply):
+    # a VDDH inverter drives port Q, whose track is strapped to a supply when one is given
+    def build(sketch):
+        sketch.track("VDDL", label=True)
+        sketch.port("D")
+        inverter(sketch, "D", "Q")
+        sketch.port("Q")
+        y = sketch.tracks["Q"]
+        if supply is None:
+            return
+        x = sketch.width - 1.0
+        sketch.square(VIA1, x, y, 0.095)
+        sketch.connect(supply, x, y)
+    return dict(build=build)
+
+
+def without_boundary(case):
+    return dict(case, boundary=False)
+
+
+def flattened(path, case, copies=2, name="uc_domains_block"):
+    # copies of the case cell side by side, flattened into one top cell that keeps only its own labels
+    options = dict(case)
+    build = options.pop("build")
+    layout = new_layout()
+    sketch = Sketch(layout, NAME, **options)
+    build(sketch)
+    top = layout.create_cell(name)
+    for number in range(copies):
+        top.insert(db.DCellInstArray(sketch.cell.cell_index(), db.DTrans(number * (sketch.width + 5.0), 0)))
+    top.flatten(True)
+    return write(layout, path)
 
 
 def relabel(path, old, new):

@@ -1,21 +1,16 @@
-from uccelldecks.layout.canvas import (CONTACT, CONTACT_ENCLOSURE, CONTACT_TO_GATE, ISLAND_WINDOW, VDDL_RAIL,
-                                       WELL_SPACE, Canvas, LayoutError)
+import math
+
+from uccelldecks.layout.canvas import Canvas, LayoutError
 from uccelldecks.layout.router import Router
+from uccelldecks.tech import AREAS, ISLAND_EDGE, ISLAND_WINDOW, RULES, VDDL_RAIL
 
 SPREAD = 100
 WIDE_SPREAD = 180
-WELL_MARGIN = 310
-ISLAND_EDGE = 2180
-TAP_SPACE = 210
-TAP_WIDTH = 300
-TAP_ENCLOSURE = 240
+ISLAND_INSET = 80
 ABOVE = 1930
 ISLAND_PMOS_TOP = 1200
 STACK_OFFSET = 300
-ACTIV_SPACE = 210
 DROP_OFFSET = 400
-CHANNEL_CONTACT = 220
-ABOVE_CLEAR = 220
 MN3_SHIFT = 170
 MN3_BEND = 370
 STACK_CONTACTS = {"MN2": -90, "MN5": 90}
@@ -23,20 +18,21 @@ STACK_SPREAD = 160
 
 
 def end_region():
-    return CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE + SPREAD
+    return RULES["Cnt_c"] + RULES["Cnt_a"] + RULES["Cnt_f"] + SPREAD
 
 
 def lcfff_x1(circuit):
     canvas = Canvas(circuit, sites=32)
     spread = {"*": SPREAD}
 
-    # the island sits at the left window edge, with the input inverter's NMOS beside it
+    # the island sits just inside the left window edge, with the input inverter's NMOS beside it
     canvas.strip("n", 200, 480, ["VSS", "MN10", "db"], spread)
-    x0 = ISLAND_EDGE
+    x0 = ISLAND_EDGE + ISLAND_INSET
     low, high = ISLAND_WINDOW
-    tap = x0 + TAP_ENCLOSURE + TAP_WIDTH // 2
-    island_pmos = canvas.strip("pl", tap + TAP_WIDTH // 2 + TAP_SPACE, ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"], spread)
-    x1 = island_pmos.right + WELL_MARGIN
+    tap_width = RULES["Cnt_a"] + 2 * RULES["Cnt_c"]
+    tap = x0 + RULES["NW_e"] + tap_width // 2
+    island_pmos = canvas.strip("pl", tap + tap_width // 2 + RULES["Act_b"], ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"], spread)
+    x1 = island_pmos.right + RULES["NW_c"]
     canvas.frame(island=(x0, x1))
     tap_y = (low + high) // 2
     canvas.island_tap(tap, tap_y)
@@ -48,7 +44,10 @@ def lcfff_x1(circuit):
     canvas.m1("VDDL", [(source, tap_y), (stack, tap_y), (stack, rail)])
     canvas.via1("VDDL", stack, rail, along="square")
     canvas.via2("VDDL", stack, rail)
-    canvas.add("m2", (stack - 145, rail - 260, stack + 145, rail + 260), "VDDL")
+
+    # the Metal2 between the two vias connects nothing else and is stretched to meet Mn_d
+    pad = RULES["V1_a"] + 2 * RULES["V1_c1"]
+    canvas.add("m2", (stack - pad // 2, rail - 260, stack + pad // 2, rail + 260), "VDDL")
 
     # NMOS above the island, with MN1 on the gate line of the island PMOS
     devices = ["x", "MN2", "n1", "MN1", "n2", "MN3", "VSS", "MN4", "n3", "MN5", "s"]
@@ -56,7 +55,7 @@ def lcfff_x1(circuit):
     start = island_pmos.gates["MP10"][0] - trial.gates["MN1"][0]
     # two contacts a column keep the stack's Metal1 below the gate contacts above it
     above = canvas.strip("n", start, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, contacts=2)
-    if start < stack + 600 or above.right > x1 + WELL_SPACE - WELL_MARGIN:
+    if start < stack + 600 or above.right > x1 + RULES["NW_b1"] - RULES["NW_d"]:
         raise LayoutError(f"NMOS above the island span {start} to {above.right}, outside the island section")
 
     # the stack's VSS leaves on Metal2 past the island and drops to the rail
@@ -69,14 +68,14 @@ def lcfff_x1(circuit):
     canvas.m1("VSS", [(drop, level), (drop, 0)])
 
     # VDDH section, the storage inverters under their PMOS
-    begin = x1 + WELL_SPACE + WELL_MARGIN
+    begin = x1 + RULES["NW_b1"] + RULES["NW_c"]
     # a wide spread keeps each column's way down clear of its neighbours' gate contacts
     wide = {"*": WIDE_SPREAD}
     precharge = canvas.strip("p", begin, 3300, ["VDD", "MP1", "x", "MP2", "VDD", "MP4", "x"], wide)
-    chain = canvas.strip("p", precharge.right + ACTIV_SPACE, 3300, ["VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"], spread)
+    chain = canvas.strip("p", precharge.right + RULES["Act_b"], 3300, ["VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"], spread)
     canvas.strip("n", chain.gates["MP6"][0] - end_region(), 480, ["s", "MN7", "VSS", "MN6", "qb"], spread)
-    output = canvas.strip("p", chain.right + ACTIV_SPACE, 3300, ["VDD", "MP7", "Q"], spread)
-    canvas.strip("n", chain.right + ACTIV_SPACE, 480, ["VSS", "MN8", "Q"], spread)
+    output = canvas.strip("p", chain.right + RULES["Act_b"], 3300, ["VDD", "MP7", "Q"], spread)
+    canvas.strip("n", chain.right + RULES["Act_b"], 480, ["VSS", "MN8", "Q"], spread)
     if output.right + 200 > canvas.width:
         raise LayoutError(f"cell needs {output.right + 200} nm, more than {canvas.width}")
     canvas.tie(*[strip for strip in canvas.strips if strip is not above])
@@ -88,12 +87,15 @@ def lcfff_x1(circuit):
     for device in ("MN10", "MN6", "MN7", "MN8", "MP1", "MP2", "MP4", "MP3"):
         contacts[device] = canvas.gate_contact(device)
 
+    # gate contacts next to an Activ edge keep Cnt_e to it
+    clear = RULES["Cnt_a"] // 2 + RULES["Cnt_e"]
+
     # stack contacts above the NMOS step away from the neighbouring gate's poly end
     for device, dx in STACK_CONTACTS.items():
-        contacts[device] = canvas.gate_contact(device, y=above.bottom_top(above.gates[device][2])[1] + ABOVE_CLEAR, dx=dx)
+        contacts[device] = canvas.gate_contact(device, y=above.bottom_top(above.gates[device][2])[1] + clear, dx=dx)
 
     # MN1 and MN4 take their contacts low enough to clear the poly ends of their neighbours
-    channel = ISLAND_PMOS_TOP + CHANNEL_CONTACT
+    channel = ISLAND_PMOS_TOP + clear
     canvas.gate_contact("MN1", y=channel)
     contacts["MN4"] = canvas.gate_contact("MN4", y=channel, dx=60)
 
@@ -111,11 +113,13 @@ def lcfff_x1(circuit):
     canvas.m2("P", [contacts["MN2"], contacts["MN5"]])
 
     # pins
+    metal = math.isqrt(AREAS["M1_d"])
     for device, net in (("MN10", "D"), ("MN2", "P")):
         x, y = contacts[device]
-        canvas.pin(net, (x - 150, y - 150, x + 150, y + 150))
+        canvas.pin(net, (x - metal // 2, y - metal // 2, x + metal // 2, y + metal // 2))
     x, (bottom, top) = canvas.strips[-1].column("Q")
-    canvas.pin("Q", (x - 80, bottom + 70, x + 80, top - 70))
+    contact = RULES["Cnt_a"]
+    canvas.pin("Q", (x - contact // 2, bottom + RULES["Cnt_c"], x + contact // 2, top - RULES["Cnt_c"]))
 
     Router(canvas).route_all(["s", "qb", "D", "x", "db", "Q"])
     return canvas

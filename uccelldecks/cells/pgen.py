@@ -1,9 +1,11 @@
+import math
+
 from uccelldecks.layout.canvas import Canvas
 from uccelldecks.layout.router import Router
+from uccelldecks.tech import AREAS, RULES
 
 SPREAD = 200
 GAP = 600
-CHANNEL_CLEAR = 220
 TOP = 3300
 BOTTOM = 480
 
@@ -39,10 +41,11 @@ def pgen2_x1(circuit):
     output_lower = canvas.strip("n", x, BOTTOM, ["VSS", "MN8", "P"], spread)
     canvas.tie(*canvas.strips)
 
-    # gate contacts in the channel
+    # gate contacts in the channel keep Cnt_e to the Activ edges
     strips = canvas.strips
-    low = max(edges(strip)[1] for strip in strips if strip.kind == "n") + CHANNEL_CLEAR
-    high = min(edges(strip)[0] for strip in strips if strip.kind == "p") - CHANNEL_CLEAR
+    clear = RULES["Cnt_a"] // 2 + RULES["Cnt_e"]
+    low = max(edges(strip)[1] for strip in strips if strip.kind == "n") + clear
+    high = min(edges(strip)[0] for strip in strips if strip.kind == "p") - clear
     for upper, lower in (("MP1", "MN1"), ("MP2", "MN2"), ("MP9", "MN9"), ("MP3", "MN3"), ("MP8.1", "MN8"),
                          ("MP4", "MN4"), ("MP6", "MN6"), ("MP7", "MN7"), ("MP5", "MN5")):
         canvas.join_gates(upper, lower)
@@ -51,9 +54,11 @@ def pgen2_x1(circuit):
 
     # pins
     clock = canvas.gate_x("MN1")[0]
-    canvas.pin("CLK", (clock - 150, low - 150, clock + 150, low + 150))
+    metal = math.isqrt(AREAS["M1_d"])
+    canvas.pin("CLK", (clock - metal // 2, low - metal // 2, clock + metal // 2, low + metal // 2))
     centre, (bottom, top) = output_lower.column("P")
-    canvas.pin("P", (centre - 80, bottom + 70, centre + 80, top - 70))
+    contact = RULES["Cnt_a"]
+    canvas.pin("P", (centre - contact // 2, bottom + RULES["Cnt_c"], centre + contact // 2, top - RULES["Cnt_c"]))
 
     Router(canvas).route_all(["n3", "y", "P", "clkb", "clkd", "clkdb", "slow", "CLK"])
     return canvas

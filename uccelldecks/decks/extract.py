@@ -2,17 +2,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_GATE_OX = (44, 0)
-METALS = ((8, "metal1"), (10, "metal2"), (30, "metal3"), (50, "metal4"), (67, "metal5"))
-VIAS = ((19, "via1"), (29, "via2"), (49, "via3"), (66, "via4"))
-DRAWING = 0
-PIN = 2
-TEXT = 25
+from uccelldecks.tech import (ACTIV, CONT, DRAWING, GATPOLY, METALS, NWELL, PIN, PSD, TEXT, THICK_GATE_OX,
+                              VIAS)
 
 SUBSTRATE = "SUBSTRATE"
 MODELS = (

@@ -10,12 +10,13 @@ import klayout.db as db
 from uccelldecks import cdl
 from uccelldecks.cells import FAMILIES, RELEASES
 from uccelldecks.layout import lef
-from uccelldecks.layout.canvas import BAND, HEIGHT, TAP_BAND, WELL_SPACE, LayoutError
+from uccelldecks.layout.canvas import LayoutError
+from uccelldecks.tech import PSD, PSD_BAND, PSD_BAND_OVERHANG, ROW_HEIGHT, RULES, TAP_PSD_HALF
 
 ROOT = Path(__file__).resolve().parents[2]
 PAINT_ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "nmos", "pmos",
                "ndc", "pdc", "psc", "nsc", "pc", "m1", "via1", "m2", "via2", "m3"]
-PSD = (14, 0)
+LIBRARY = "uccelldecks"
 
 
 def microns(value):
@@ -42,7 +43,7 @@ def tcl(canvas):
         use = {"VDD": "power", "VDDL": "power", "VSS": "ground"}.get(name, "signal")
         lines.append(f"port make {ports.index(name) + 1}")
         lines.append(f"port use {use}")
-    lines += ["", f"property FIXED_BBOX {{0 0 {microns(canvas.width)} {microns(HEIGHT)}}}",
+    lines += ["", f"property FIXED_BBOX {{0 0 {microns(canvas.width)} {microns(ROW_HEIGHT)}}}",
               "select top cell", f"save {canvas.name}", f"gds write {canvas.name}.gds", "quit -noprompt", ""]
     return "\n".join(lines)
 
@@ -63,12 +64,12 @@ def patch_implant(canvas, source, target):
     index = layout.layer(*PSD)
     magic = db.Region(top.shapes(index))
     top.shapes(index).clear()
-    w = canvas.width
-    band = db.Region(db.Box(-70, -TAP_BAND, w + 70, TAP_BAND))
-    main = db.Region(db.Box(-70, BAND[0], w + 70, BAND[1]))
+    left, right = -PSD_BAND_OVERHANG, canvas.width + PSD_BAND_OVERHANG
+    band = db.Region(db.Box(left, -TAP_PSD_HALF, right, TAP_PSD_HALF))
+    main = db.Region(db.Box(left, PSD_BAND[0], right, PSD_BAND[1]))
     if canvas.island:
         x0, y0, x1, y1 = canvas.island
-        notch = db.Region(db.Box(x0 - WELL_SPACE, -1000, x1 + WELL_SPACE, HEIGHT + 1000))
+        notch = db.Region(db.Box(x0 - RULES["NW_b1"], -1000, x1 + RULES["NW_b1"], ROW_HEIGHT + 1000))
         main -= notch
         # Magic's pSD over the island PMOS would sit 0.22 um above the tap band and break pSD.b, so it is joined to the band.
         for polygon in (magic & db.Region(db.Box(x0, y0, x1, y1))).each():
@@ -104,6 +105,27 @@ def build_cell(name, out):
     return canvas
 
 
+def write_library(names, out):
+    library = db.Layout()
+    for number, name in enumerate(names):
+        source = Path(out) / "gds" / f"{name}.gds"
+        layout = db.Layout()
+        layout.read(str(source))
+        if number == 0:
+            library.dbu = layout.dbu
+        elif layout.dbu != library.dbu:
+            raise LayoutError(f"{source} has a database unit of {layout.dbu} um, not {library.dbu} um")
+        cell = layout.cell(name)
+        if cell is None:
+            raise LayoutError(f"{source} has no cell {name}")
+        library.create_cell(name).copy_tree(cell)
+    options = db.SaveLayoutOptions()
+    options.gds2_libname = LIBRARY
+    target = Path(out) / "gds" / f"{LIBRARY}.gds"
+    library.write(str(target), options)
+    return target
+
+
 def expand(cells):
     if cells in RELEASES:
         return RELEASES[cells]
@@ -125,6 +147,13 @@ def build_cells(cells, out):
         except (LayoutError, cdl.CdlError, subprocess.TimeoutExpired) as error:
             print(f"build: {name}: {error}", file=sys.stderr)
             return 1
-        print(f"build: {name} {canvas.width / 1000:.2f} x 3.78 um")
+        print(f"build: {name} {canvas.width / 1000:.2f} x {ROW_HEIGHT / 1000:.2f} um")
+    if names:
+        try:
+            library = write_library(names, out)
+        except LayoutError as error:
+            print(f"build: library: {error}", file=sys.stderr)
+            return 1
+        print(f"build: library {library}")
     print(f"build: {len(names)} cells in {time.monotonic() - start:.1f} s")
     return 0

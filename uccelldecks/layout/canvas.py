@@ -1,40 +1,18 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
+from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_BOTTOM, NWELL_OVERHANG,
+                              NWELL_TOP, RAIL_HALF, ROW_HEIGHT, RULES, SITE, TAP_CONTACT_X, TAP_HALF, VDDL_RAIL)
 
-SITE = 480
-HEIGHT = 3780
-RAIL = 220
-TAP = 150
-WELL_BOTTOM = 1750
-WELL_TOP = 4170
-WELL_OVERHANG = 240
-BAND = (1760, 3600)
-TAP_BAND = 180
-VDDL_RAIL = (1785, 1995)
-ISLAND_WINDOW = (390, 1590)
-WELL_SPACE = 1800
-WELL_STRIP = 3390
-METAL2_KEEPOUT = 430
-
-CONTACT = 160
-CONTACT_SPACE = 180
-CONTACT_ENCLOSURE = 70
-CONTACT_TO_GATE = 110
-GATE_SPACE = 180
-GATE_ENDCAP = 180
-POLY_PAD = 300
+# gate contacts stand this far off the strip's diffusion, so that their Metal1 pad keeps M1_b to the column Metal1
 POLY_CLEAR = 350
 NMOS_CONTACT_ROW = 1400
 PMOS_CONTACT_ROW = 2200
-METAL1_ENDCAP = 50
-METAL1 = 160
-METAL2 = 200
-VIA = 200
-VIA_PAD = 290
-SQUARE_PAD = 290
-METAL1_AREA = 90000
+
+# Magic paints a via Mn_c wider on each side than the V1_a cut it writes to GDS
+MAGIC_VIA = RULES["V1_a"] + 2 * RULES["Mn_c"]
 
 DIFFUSION = {"n": "ndiff", "p": "pdiff"}
 GATE = {"n": "nmos", "p": "pmos"}
@@ -71,34 +49,34 @@ class Strip:
             height = max(neighbours)
             end = index in (0, len(items) - 1)
             if contacted[index]:
-                height = max(height, CONTACT + 2 * CONTACT_ENCLOSURE)
+                height = max(height, RULES["Cnt_a"] + 2 * RULES["Cnt_c"])
                 sides = []
                 for j in (index - 1, index + 1):
                     if not 0 <= j < len(items):
-                        sides.append(CONTACT_ENCLOSURE)
+                        sides.append(RULES["Cnt_c"])
                         continue
-                    gap = CONTACT_TO_GATE + spread.get(items[j], spread.get("*", 0))
+                    gap = RULES["Cnt_f"] + spread.get(items[j], spread.get("*", 0))
                     # the wider diffusion steps back from a narrower gate so that its poly end keeps Gat.d
                     if widths[items[j]] < height:
-                        gap = max(gap, 2 * CONTACT_ENCLOSURE)
+                        gap = max(gap, RULES["Gat_d"] + RULES["Cnt_c"])
                     sides.append(gap)
                 left, right = sides
-                centre = here + left + CONTACT // 2
-                span = (here, here + left + CONTACT + right)
+                centre = here + left + RULES["Cnt_a"] // 2
+                span = (here, here + left + RULES["Cnt_a"] + right)
                 self.columns.append((item, centre, height))
                 self.x.setdefault(item, []).append(centre)
                 steps = [widths[items[j]] if 0 <= j < len(items) and widths[items[j]] < height else None for j in (index - 1, index + 1)]
-                inner = (span[0] + (CONTACT_ENCLOSURE if steps[0] else 0), span[1] - (CONTACT_ENCLOSURE if steps[1] else 0))
-                for side, low in zip((span[0], span[1] - CONTACT_ENCLOSURE), steps):
+                inner = (span[0] + (RULES["Gat_d"] if steps[0] else 0), span[1] - (RULES["Gat_d"] if steps[1] else 0))
+                for side, low in zip((span[0], span[1] - RULES["Gat_d"]), steps):
                     if low:
-                        self.shapes.append(((side, side + CONTACT_ENCLOSURE), low))
+                        self.shapes.append(((side, side + RULES["Gat_d"]), low))
                 self.shapes.append((inner, height))
                 here = span[1]
                 continue
             else:
                 if end:
                     raise LayoutError(f"strip end {item} has no contact")
-                span = (here, here + GATE_SPACE)
+                span = (here, here + RULES["Gat_b"])
             self.shapes.append((span, height))
             here = span[1]
         self.right = here
@@ -177,18 +155,20 @@ class Canvas:
             self.add(diffusion, (left, bottom, right, top))
         for name, (left, right, width) in strip.gates.items():
             bottom, top = strip.bottom_top(width)
-            self.add("poly", (left, bottom - GATE_ENDCAP, right, top + GATE_ENDCAP), self.gate_nets[name])
+            self.add("poly", (left, bottom - RULES["Gat_c"], right, top + RULES["Gat_c"]), self.gate_nets[name])
             self.add(gate, (left, bottom, right, top), self.gate_nets[name])
+        contact, pitch = RULES["Cnt_a"], RULES["Cnt_a"] + RULES["Cnt_b"]
         for net, centre, height in strip.columns:
             bottom, top = strip.bottom_top(height)
-            count = max(1, (height - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+            count = max(1, (height - 2 * RULES["Cnt_c"] + RULES["Cnt_b"]) // pitch)
             count = min(count, contacts or count)
-            stack = count * CONTACT + (count - 1) * CONTACT_SPACE
+            stack = count * contact + (count - 1) * RULES["Cnt_b"]
             low = (bottom + top - stack) // 2
             for number in range(count):
-                y = low + number * (CONTACT + CONTACT_SPACE)
-                self.add(DIFFUSION_CONTACT[strip.kind], (centre - 80, y, centre + 80, y + CONTACT), net)
-            self.add("m1", (centre - 80, low - METAL1_ENDCAP, centre + 80, low + stack + METAL1_ENDCAP), net)
+                y = low + number * pitch
+                self.add(DIFFUSION_CONTACT[strip.kind], (centre - contact // 2, y, centre + contact // 2, y + contact), net)
+            endcap = RULES["M1_c1"]
+            self.add("m1", (centre - contact // 2, low - endcap, centre + contact // 2, low + stack + endcap), net)
         return strip
 
     def tie(self, *strips):
@@ -196,9 +176,9 @@ class Canvas:
             for net, centre, height in strip.columns:
                 bottom, top = strip.bottom_top(height)
                 if strip.kind == "p" and net == "VDD":
-                    self.add("m1", (centre - 80, top - 100, centre + 80, HEIGHT), net)
+                    self.add("m1", (centre - RULES["Cnt_a"] // 2, top - 100, centre + RULES["Cnt_a"] // 2, ROW_HEIGHT), net)
                 if strip.kind == "n" and net == "VSS":
-                    self.add("m1", (centre - 80, 0, centre + 80, bottom + 100), net)
+                    self.add("m1", (centre - RULES["Cnt_a"] // 2, 0, centre + RULES["Cnt_a"] // 2, bottom + 100), net)
 
     def gate_x(self, device):
         for strip in self.strips:
@@ -213,6 +193,8 @@ class Canvas:
         bottom, top = strip.bottom_top(width)
         net = self.gate_nets[device]
         cx = x + dx
+        pad = RULES["Cnt_a"] + 2 * RULES["Cnt_d"]
+        half_line = RULES["Gat_a"] // 2
         if y is None:
             # clear the tallest diffusion of the strip, which may belong to a neighbour
             edges = [strip.bottom_top(height) for span, height in strip.shapes]
@@ -226,15 +208,19 @@ class Canvas:
         self.add("poly", (left, min(edge, turn), right, max(edge, turn)), net)
         if dx and bend is None:
             # the jog is as tall as the pad, so that no notch opens between the pad and the gate line
-            self.add("poly", (min(x, cx) - 65, y - POLY_PAD // 2, max(x, cx) + 65, y + POLY_PAD // 2), net)
+            self.add("poly", (min(x, cx) - half_line, y - pad // 2, max(x, cx) + half_line, y + pad // 2), net)
         elif dx:
-            self.add("poly", (min(x, cx) - 65, turn - 65, max(x, cx) + 65, turn + 65), net)
+            self.add("poly", (min(x, cx) - half_line, turn - half_line, max(x, cx) + half_line, turn + half_line), net)
             if turn != y:
                 # as wide as the pad, so that the turn leaves no notch above it
-                self.add("poly", (cx - POLY_PAD // 2, min(turn, y), cx + POLY_PAD // 2, max(turn, y) + 65), net)
-        self.add("poly", (cx - POLY_PAD // 2, y - POLY_PAD // 2, cx + POLY_PAD // 2, y + POLY_PAD // 2), net)
-        self.add("pc", (cx - 80, y - 80, cx + 80, y + 80), net)
-        self.add("m1", (cx - 150, y - 150, cx + 150, y + 150), net)
+                self.add("poly", (cx - pad // 2, min(turn, y), cx + pad // 2, max(turn, y) + half_line), net)
+        self.add("poly", (cx - pad // 2, y - pad // 2, cx + pad // 2, y + pad // 2), net)
+        contact = RULES["Cnt_a"]
+        self.add("pc", (cx - contact // 2, y - contact // 2, cx + contact // 2, y + contact // 2), net)
+
+        # the Metal1 pad is the smallest square that meets M1_d on its own
+        metal = math.isqrt(AREAS["M1_d"])
+        self.add("m1", (cx - metal // 2, y - metal // 2, cx + metal // 2, y + metal // 2), net)
         return cx, y
 
     def join_gates(self, upper, lower):
@@ -243,18 +229,18 @@ class Canvas:
         x2, strip2 = self.gate_x(lower)
         left, right, width1 = strip1.gates[upper]
         low, high, width2 = strip2.gates[lower]
-        if min(right, high) - max(left, low) < 130 or self.gate_nets[upper] != self.gate_nets[lower]:
+        if min(right, high) - max(left, low) < RULES["Gat_a"] or self.gate_nets[upper] != self.gate_nets[lower]:
             raise LayoutError(f"{upper} and {lower} do not share a gate line")
         bottom = strip1.bottom_top(width1)[0]
         top = strip2.bottom_top(width2)[1]
         self.add("poly", (max(left, low), top, min(right, high), bottom), self.gate_nets[upper])
 
-    def m1(self, net, points, width=METAL1):
+    def m1(self, net, points, width=RULES["M1_a"]):
         self._path("m1", net, points, width)
 
-    def m2(self, net, points, width=METAL2):
+    def m2(self, net, points, width=RULES["Mn_a"]):
         for x, y in points:
-            if y - width // 2 < METAL2_KEEPOUT or y + width // 2 > HEIGHT - METAL2_KEEPOUT:
+            if y - width // 2 < METAL2_KEEPOUT or y + width // 2 > ROW_HEIGHT - METAL2_KEEPOUT:
                 raise LayoutError(f"Metal2 of {net} at y {y} is in the edge keep-out")
         self._path("m2", net, points, width)
 
@@ -266,21 +252,28 @@ class Canvas:
             self.add(layer, (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half), net)
 
     def via1(self, net, x, y, along="x"):
-        long, short = {"x": (VIA_PAD, 210), "y": (210, VIA_PAD), "square": (SQUARE_PAD, SQUARE_PAD)}[along]
-        self.add("via1", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net)
+        endcap = RULES["V1_a"] + 2 * RULES["V1_c1"]
+        side = RULES["V1_a"] + 2 * RULES["V1_c"]
+        long, short = {"x": (endcap, side), "y": (side, endcap), "square": (endcap, endcap)}[along]
+        self.add("via1", (x - MAGIC_VIA // 2, y - MAGIC_VIA // 2, x + MAGIC_VIA // 2, y + MAGIC_VIA // 2), net)
         self.add("m1", (x - long // 2, y - short // 2, x + long // 2, y + short // 2), net)
         self.add("m2", (x - long // 2, y - short // 2, x + long // 2, y + short // 2), net)
 
     def via2(self, net, x, y):
-        self.add("via2", (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2), net)
-        self.add("m2", (x - VIA_PAD // 2, y - 105, x + VIA_PAD // 2, y + 105), net)
+        self.add("via2", (x - MAGIC_VIA // 2, y - MAGIC_VIA // 2, x + MAGIC_VIA // 2, y + MAGIC_VIA // 2), net)
+
+        # Metal2 takes the Via1 pad along x, which also holds Vn_c and Vn_c1 around the Via2 cut
+        endcap = RULES["V1_a"] + 2 * RULES["V1_c1"]
+        side = RULES["V1_a"] + 2 * RULES["V1_c"]
+        self.add("m2", (x - endcap // 2, y - side // 2, x + endcap // 2, y + side // 2), net)
 
     def pin(self, name, box, layer="m1"):
         self.add(layer, box, name)
         self.labels.append((name, layer, box))
 
     def close(self):
-        gaps = {"m1": 90, "m2": 105}
+        # a net's own shapes closer than the layer's space are merged
+        gaps = {"m1": RULES["M1_b"] // 2, "m2": RULES["Mn_b"] // 2}
         kept = [shape for shape in self.shapes if shape.layer not in gaps or shape.net is None]
         for layer, gap in gaps.items():
             nets = sorted({shape.net for shape in self.shapes if shape.layer == layer and shape.net})
@@ -292,9 +285,9 @@ class Canvas:
                 closed = region.merged().sized(gap, gap, 6).sized(-gap, -gap, 6)
                 for polygon in closed.each():
                     # a lone via pad on a one-contact column falls short of M1.d, so it is lengthened upwards
-                    if layer == "m1" and polygon.area() < METAL1_AREA:
+                    if layer == "m1" and polygon.area() < AREAS["M1_d"]:
                         box = polygon.bbox()
-                        top = box.bottom + -(-METAL1_AREA // box.width()) + 10
+                        top = box.bottom + -(-AREAS["M1_d"] // box.width()) + 10
                         kept.append(Shape(layer, (box.left, box.bottom, box.right, top), net))
                     for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                         box = piece.bbox()
@@ -303,38 +296,44 @@ class Canvas:
 
     def frame(self, island=None):
         w = self.width
-        self.add("m1", (0, -RAIL, w, RAIL), "VSS")
-        self.add("m1", (0, HEIGHT - RAIL, w, HEIGHT + RAIL), "VDD")
-        self.add("psd", (0, -TAP, w, TAP), "VSS")
-        self.add("nsd", (0, HEIGHT - TAP, w, HEIGHT + TAP), "VDD")
-        for k in range((w - 390) // SITE + 1):
-            x = 160 + k * SITE
-            self.add("psc", (x, -80, x + CONTACT, 80), "VSS")
-            self.add("nsc", (x, HEIGHT - 80, x + CONTACT, HEIGHT + 80), "VDD")
-        self.labels.append(("VSS", "m1", (0, -RAIL, w, RAIL)))
-        self.labels.append(("VDD", "m1", (0, HEIGHT - RAIL, w, HEIGHT + RAIL)))
+        self.add("m1", (0, -RAIL_HALF, w, RAIL_HALF), "VSS")
+        self.add("m1", (0, ROW_HEIGHT - RAIL_HALF, w, ROW_HEIGHT + RAIL_HALF), "VDD")
+        self.add("psd", (0, -TAP_HALF, w, TAP_HALF), "VSS")
+        self.add("nsd", (0, ROW_HEIGHT - TAP_HALF, w, ROW_HEIGHT + TAP_HALF), "VDD")
+
+        # the last tap contact keeps Cnt_c inside the cell edge
+        contact = RULES["Cnt_a"]
+        for k in range((w - TAP_CONTACT_X - contact - RULES["Cnt_c"]) // SITE + 1):
+            x = TAP_CONTACT_X + k * SITE
+            self.add("psc", (x, -contact // 2, x + contact, contact // 2), "VSS")
+            self.add("nsc", (x, ROW_HEIGHT - contact // 2, x + contact, ROW_HEIGHT + contact // 2), "VDD")
+        self.labels.append(("VSS", "m1", (0, -RAIL_HALF, w, RAIL_HALF)))
+        self.labels.append(("VDD", "m1", (0, ROW_HEIGHT - RAIL_HALF, w, ROW_HEIGHT + RAIL_HALF)))
         if "VDDL" in self.circuit.ports:
             self.add("m3", (0, VDDL_RAIL[0], w, VDDL_RAIL[1]), "VDDL")
             self.labels.append(("VDDL", "m3", (0, VDDL_RAIL[0], w, VDDL_RAIL[1])))
-        left, right = -WELL_OVERHANG, w + WELL_OVERHANG
+        left, right = -NWELL_OVERHANG, w + NWELL_OVERHANG
         if island is None:
-            self.add("nwell", (left, WELL_BOTTOM, right, WELL_TOP), "VDD")
+            self.add("nwell", (left, NWELL_BOTTOM, right, NWELL_TOP), "VDD")
             return
         x0, x1 = island
         y0, y1 = ISLAND_WINDOW
-        if x0 < 2100 or x1 > w - 2100:
+        if x0 < ISLAND_EDGE or x1 > w - ISLAND_EDGE:
             raise LayoutError(f"island {x0}..{x1} is outside the window of {self.name}")
         self.island = (x0, y0, x1, y1)
-        notch = (x0 - WELL_SPACE, x1 + WELL_SPACE)
+        notch = (x0 - RULES["NW_b1"], x1 + RULES["NW_b1"])
         self.notch = notch
-        self.add("nwell", (left, WELL_STRIP, right, WELL_TOP), "VDD")
+        floor = y1 + RULES["NW_b1"]
+        self.add("nwell", (left, floor, right, NWELL_TOP), "VDD")
         if notch[0] > left:
-            self.add("nwell", (left, WELL_BOTTOM, notch[0], WELL_STRIP), "VDD")
+            self.add("nwell", (left, NWELL_BOTTOM, notch[0], floor), "VDD")
         if notch[1] < right:
-            self.add("nwell", (notch[1], WELL_BOTTOM, right, WELL_STRIP), "VDD")
+            self.add("nwell", (notch[1], NWELL_BOTTOM, right, floor), "VDD")
         self.add("nwell", (x0, y0, x1, y1), "VDDL")
 
+    # the default height gives the tap's Activ the area that Act_d asks for
     def island_tap(self, x, y, height=420):
-        self.add("nsd", (x - 150, y - height // 2, x + 150, y + height // 2), "VDDL")
-        self.add("nsc", (x - 80, y - 80, x + 80, y + 80), "VDDL")
-        self.add("m1", (x - 80, y - 130, x + 80, y + 130), "VDDL")
+        half = RULES["Cnt_a"] // 2
+        self.add("nsd", (x - half - RULES["Cnt_c"], y - height // 2, x + half + RULES["Cnt_c"], y + height // 2), "VDDL")
+        self.add("nsc", (x - half, y - half, x + half, y + half), "VDDL")
+        self.add("m1", (x - half, y - half - RULES["M1_c1"], x + half, y + half + RULES["M1_c1"]), "VDDL")

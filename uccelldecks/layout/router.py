@@ -2,13 +2,12 @@ import heapq
 
 import numpy as np
 
-from uccelldecks.layout.canvas import HEIGHT, METAL2_KEEPOUT, RAIL, LayoutError
+from uccelldecks.layout.canvas import LayoutError
+from uccelldecks.tech import METAL2_KEEPOUT, RAIL_HALF, ROW_HEIGHT, RULES
 
 GRID = 20
-HALF = {"m1": 80, "m2": 100}
-SPACE = {"m1": 180, "m2": 210}
-RAIL_SPACE = 220
-PAD = 145
+WIDTH = {"m1": "M1_a", "m2": "Mn_a"}
+SPACE = {"m1": "M1_b", "m2": "Mn_b"}
 VIA_PITCH = 500
 EDGE = 120
 STEP = {("m1", 0): 1, ("m1", 1): 3, ("m2", 0): 3, ("m2", 1): 1}
@@ -42,7 +41,7 @@ class Router:
     def __init__(self, canvas):
         self.canvas = canvas
         xs = set(range(0, canvas.width + 1, GRID))
-        ys = set(range(-RAIL, HEIGHT + RAIL + 1, GRID))
+        ys = set(range(-RAIL_HALF, ROW_HEIGHT + RAIL_HALF + 1, GRID))
         for shape in canvas.shapes:
             if shape.layer == "m1":
                 x1, y1, x2, y2 = shape.box
@@ -60,7 +59,10 @@ class Router:
             if shape.layer != layer or shape.net == net:
                 continue
             x1, y1, x2, y2 = shape.box
-            space = reach + (RAIL_SPACE - SPACE[layer] if layer == "m1" and shape.net in ("VDD", "VSS") and x2 - x1 > 1000 and y2 - y1 > 300 else 0)
+            space = reach
+            # Metal1 beside a rail keeps M1_e
+            if layer == "m1" and shape.net in ("VDD", "VSS") and x2 - x1 > RULES["M1_e_cr"] and y2 - y1 > RULES["M1_e_w"]:
+                space += RULES["M1_e"] - RULES["M1_b"]
             i1, i2 = _open(self.xs, x1 - space, x2 + space)
             j1, j2 = _open(self.ys, y1 - space, y2 + space)
             if i1 <= i2 and j1 <= j2:
@@ -69,8 +71,8 @@ class Router:
 
     def _frame(self, layer, margin):
         legal = np.zeros((self.ny, self.nx), dtype=bool)
-        low_y = (METAL2_KEEPOUT if layer == "m2" else -RAIL) + margin
-        high_y = (HEIGHT - METAL2_KEEPOUT if layer == "m2" else HEIGHT + RAIL) - margin
+        low_y = (METAL2_KEEPOUT if layer == "m2" else -RAIL_HALF) + margin
+        high_y = (ROW_HEIGHT - METAL2_KEEPOUT if layer == "m2" else ROW_HEIGHT + RAIL_HALF) - margin
         i1, i2 = _closed(self.xs, EDGE + margin, self.canvas.width - EDGE - margin)
         j1, j2 = _closed(self.ys, low_y, high_y)
         legal[j1:j2 + 1, i1:i2 + 1] = True
@@ -98,9 +100,10 @@ class Router:
 
     def _points(self, boxes, legal):
         mask = np.zeros((self.ny, self.nx), dtype=bool)
+        half = RULES["M1_a"] // 2
         for x1, y1, x2, y2 in boxes:
-            i1, i2 = _closed(self.xs, x1 + HALF["m1"], x2 - HALF["m1"])
-            j1, j2 = _closed(self.ys, y1 + HALF["m1"], y2 - HALF["m1"])
+            i1, i2 = _closed(self.xs, x1 + half, x2 - half)
+            j1, j2 = _closed(self.ys, y1 + half, y2 - half)
             mask[j1:j2 + 1, i1:i2 + 1] = True
         return mask & legal
 
@@ -181,9 +184,15 @@ class Router:
             tree &= legal["m1"]
 
     def _masks(self, net):
-        legal = {layer: self._frame(layer, HALF[layer]) & ~self._blocked(layer, net, HALF[layer] + SPACE[layer]) for layer in LAYERS}
-        via = (self._frame("m2", PAD) & self._frame("m1", PAD) & self._via_free(net)
-               & ~self._blocked("m1", net, PAD + SPACE["m1"]) & ~self._blocked("m2", net, PAD + SPACE["m2"]))
+        legal = {}
+        for layer in LAYERS:
+            half = RULES[WIDTH[layer]] // 2
+            legal[layer] = self._frame(layer, half) & ~self._blocked(layer, net, half + RULES[SPACE[layer]])
+
+        # the router's vias take the square Via1 pad
+        pad = (RULES["V1_a"] + 2 * RULES["V1_c1"]) // 2
+        via = (self._frame("m2", pad) & self._frame("m1", pad) & self._via_free(net)
+               & ~self._blocked("m1", net, pad + RULES["M1_b"]) & ~self._blocked("m2", net, pad + RULES["Mn_b"]))
         return legal, via
 
     def _search(self, sources, targets, legal, via, penalty):
