@@ -220,3 +220,28 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
      - Let the devices set the delay, for example with longer channels in the middle inverters.
      - Open. The next resizing of the generator. Listed.
+
+Review of the revision after the first cells
+--------------------------------------------
+
+The plan's latest review read the revision that added the section on layout density and parasitics, the lcfff_write bench, start states in the capture benches, the decks on any GDS and uccelldecks/tech.py. Its findings H1 to H6 stand in the plan. This table follows those that the project has covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - status
+   * - H4
+     - serious
+     - One tech.py imported by the generator, the decks and the cases turns a mistyped rule into a clean result everywhere. NW.b1 typed as 1.08 um would move the island 0.72 um toward the row above with every gate passing, since the kit's DRC does not fire NW.b1 on working logic.
+     - tests/test_tech.py holds each rule value of uccelldecks/tech.py to the kit's own rule table, sg13g2_tech_default.json of its KLayout decks, and a value 5 nm off fails it in either direction. The cases in tests/cases state their limits as literals.
+     - Closed. tests/test_tech.py passes in the CI run of the commit that added tech.py. The abut deck, which must measure the neighbours' envelope from the GDS given with ``--with``, is not built yet.
+   * - H6
+     - minor
+     - A rule that made any port label on a supply net a D3 finding would flag every clean cell, since the VDDL pin label sits on the VDDL net.
+     - Only a signal port label, one that is not a supply or ground name, on a net that carries a supply or ground label is a D3 finding.
+     - Closed. tests/test_domains.py finds port Q strapped to VDDL, VSS or VDD, passes the same cell without the strap, and finds no port short on a cell whose VDDL pin label sits on the VDDL net. The library runs clean in CI.

@@ -96,4 +96,4 @@ NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NW
 
 The generator uses the section above and beside the island for NMOS. It places the NMOS stack MN2, MN1, MN3, MN4, MN5 above the island, with MN1 on the gate line of the island PMOS, since both have D as their gate. The generator draws a shared gate line only between two devices with the same gate net and the same x span, and refuses otherwise. MN10 sits beside the island at the bottom left. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
 
-The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI. In the first runs of this library ``uccelldecks check island`` (uccelldecks/island.py, tested by tests/test_island.py) stood in for D4, and D4 now uses its measurement. On the 32-site cell of the signoff run above, ``uccelldecks check island build/gds/uc_lcfff_x1.gds``, alone and with ``--array``, reported 1.800 um from the island to the nearest VDDH NWell, which is the NW.b1 minimum, with no finding. It did so on the cell alone and on an array with kit neighbours in both flips, with sg13g2_inv_1, sg13g2_dfrbp_1 and fill cells in the flipped row above. The array holds 12 islands, and the check examined all of them.
+The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI, on the cell alone and on an array with kit neighbours in both flips, with sg13g2_inv_1, sg13g2_dfrbp_1 and fill cells in the flipped row above. In the CI run of commit b074af4 it measured 1.800 um from the island to the nearest VDDH NWell, which is the NW.b1 minimum, with no finding.
