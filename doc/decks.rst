@@ -85,13 +85,13 @@ tests/test_domains.py and tests/test_island.py draw each case with klayout.db at
      - a VDDL strap touching each rail band; a VDDL label on the VDD rail, in both label orders, with exit 1; a signal port strapped to VDDL, VSS or VDD; P of uc_lcfff_x1 strapped to VDDL, its Q to VSS and P of uc_pgen2_x1 to VSS; D of uc_lcfff_x1 strapped to VDDL
    * - D4
      - an island 1.800 um from a VDDH well, alone, beside kit neighbours and under the flipped row; an island at the window's corner in every flip; uc_lcfff_x1 with its untied island in place, 1.800 um away
-     - an island 1.795 um from a VDDH well; an island 1.796 um from a kit neighbour's well; an island outside the window by 5 nm on each side; the untied island of uc_lcfff_x1 moved 5 nm and 200 nm toward the VDDH well
+     - an island 1.795 um from a VDDH well; an island 1.796 um from a kit neighbour's well; an island outside the window by 5 nm on each side; an island at the cell edge that joins a kit neighbour's well in the row; the untied island of uc_lcfff_x1 moved 5 nm and 200 nm toward the VDDH well
 
 Two cases of each kind stand without a prBoundary. A dual-supply cell with an island, clean and with a VDDL inverter driving a VDDH inverter, is checked as drawn and flattened twice into one top cell that keeps only its own labels. In each of the four the deck exits 0 or 1, measures the island's distance and names the cell whose island was not held to the window.
 
 The tests also check the extractor against the kit's CDL for sg13g2_inv_1 and sg13g2_dfrbp_1, the same results for a cell in all eight orientations, every input that must exit 2, and the picks of least and greatest levels and distances in both orders.
 
-The count of cases by rule is taken from ``pytest --collect-only`` on tests/test_domains.py and tests/test_island.py at the commit that split the deck, and each case is counted once under the rule it is written for.
+The count of cases by rule is taken from ``pytest --collect-only`` on tests/test_domains.py and tests/test_island.py at the commit that added the case of an island joining a neighbour's well, and each case is counted once under the rule it is written for.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +106,13 @@ The count of cases by rule is taken from ``pytest --collect-only`` on tests/test
    * - D3
      - 17
    * - D4
-     - 27
+     - 29
    * - inputs that must exit 2
      - 31
    * - extractor, reports, command line, level picks, kit and library runs
      - 13
    * - all
-     - 124
+     - 126
 
 Runs
 ----

@@ -162,3 +162,13 @@ def test_truncated_gds(tmp_path):
     cut = tmp_path / "cut.gds"
     cut.write_bytes(path.read_bytes()[:700])
     assert domains.main([str(cut), "--supplies", "VDDH,VDDL"]) == 2
+
+
+@pytest.mark.parametrize("top, joins", [(1.59, False), (1.80, True)])
+def test_island_joining_a_neighbour_well(tmp_path, top, joins):
+    # an island at the cell's left edge reaching up into the band where the neighbours' NWell lies
+    path = cases.write(tmp_path / "edge.gds", islands=[(0.0, 0.39, 1.0, top)], wells=LOW_WELL)
+    status, report = deck(tmp_path, path)
+    assert status == 1
+    assert any("from the left edge" in message for message in d4(report))
+    assert any("joins a VDDH NWell of its kit neighbours" in message for message in d4(report)) == joins
