@@ -42,6 +42,12 @@ cq3 q3 0 50f
 xnominal clkin d0in d1in d2in d3in q0 q1 q2 q3 d0 d1 d2 d3 vdd vddl workload
 xlow clkin d0inlow d1inlow d2inlow d3inlow qlow0 qlow1 qlow2 qlow3 dlow0 dlow1 dlow2 dlow3 vdd vddllow workload
 
+* each flop starts holding its word's last bit, the opposite of the bit at its first edge, so that edge writes
+.ic v(xnominal.xf0.s)={vdd} v(xnominal.xf0.qb)=0 v(xnominal.xf1.s)=0 v(xnominal.xf1.qb)={vdd}
+.ic v(xnominal.xf2.s)={vdd} v(xnominal.xf2.qb)=0 v(xnominal.xf3.s)=0 v(xnominal.xf3.qb)={vdd}
+.ic v(xlow.xf0.s)={vdd} v(xlow.xf0.qb)=0 v(xlow.xf1.s)=0 v(xlow.xf1.qb)={vdd}
+.ic v(xlow.xf2.s)={vdd} v(xlow.xf2.qb)=0 v(xlow.xf3.s)=0 v(xlow.xf3.qb)={vdd}
+
 .tran 100p 161n
 
 * D is sampled at each clock edge and Q 4.8 ns later, on the 100 ps grid of linearize
