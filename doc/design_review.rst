@@ -220,3 +220,155 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
      - Let the devices set the delay, for example with longer channels in the middle inverters.
      - Open. The next resizing of the generator. Listed.
+
+
+Start states of the capture benches
+-----------------------------------
+
+lcfff_capture is the only capture bench under benches/. It sets S and Qb of each of its eight flops with .ic before the transient. Each flop starts holding the last bit of its repeating word, which is the bit before its first edge and the opposite of the bit that edge meets, so the first edge is a real write and is counted like the other 31. Without the start states the DC solution left S and Qb of each flop whose D starts high near the latch's metastable point (S 0.549 V and Qb 0.453 V at slow, -40 C and VDDL 0.90 V, in ngspice on the netlists named below), so that the first two edges could pass or miss by chance.
+
+The table gives both counts before and after the change at ss, VDDH 1.08 V and -40 C, with signoff 1.6c on the extracted netlists of cells built by ``make cells`` from the sources of this change. Each column pair is one run of the following command, the first with the bench as it stood before the change and the second with the start states. errors_low_vddl runs each row's VDDL less 50 mV.
+
+::
+
+    signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.76,0.80,0.84,0.88,0.92,0.96,1.00,1.04,1.08
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 18 14 18
+
+   * - VDDL (V)
+     - errors before
+     - errors_low_vddl before
+     - errors after
+     - errors_low_vddl after
+   * - 0.76
+     - 59
+     - 64
+     - 64
+     - 68
+   * - 0.80
+     - 0
+     - 59
+     - 0
+     - 64
+   * - 0.84
+     - 0
+     - 12
+     - 0
+     - 14
+   * - 0.88
+     - 2
+     - 0
+     - 0
+     - 0
+   * - 0.92
+     - 0
+     - 2
+     - 0
+     - 0
+   * - 0.96
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 1.00
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 1.04
+     - 2
+     - 0
+     - 0
+     - 0
+   * - 1.08
+     - 2
+     - 2
+     - 0
+     - 0
+
+The start states remove every miss from 0.88 V up, which came from the DC solution. The misses at 0.84 V and below, with VDDL 50 mV low, remain. They are write failures at low VDDL and stand as real misses. The start states raise their count by two to five. At 0.84 V the two more misses are the first edges of the two flops that write a 1 there, which the DC solution had passed.
+
+The redraw of uc_lcfff_x1 uses MN1 2.0 um and MN4 1.5 um, from a study on the schematic. Each sizing below is a copy of the schematic of uc_lcfff_x1 with only the widths of MN1 and MN4 changed, each device a single finger at L = 0.13 um. A scratch ngspice deck (ngspice-45, not in the repository) drives one flop on that copy at ss, -40 C, VDDH 1.08 V and VDDL 0.67 V, with D from an ideal source, 50 fF on Q and an ideal pulse on P with 50 ps edges and a VDDH top. The flop starts holding the opposite bit, set with .ic on S and Qb. A width, taken at 50% of VDDH, writes when Q is within 10% of the written rail 4 ns after the pulse begins. A bisection of 12 steps between 60 ps, which must fail, and 1250 ps, which must pass, gives the least width to within 0.3 ps. A maximum time step of 0.5 ps in place of 2 ps, or judging Q at 8 ns in place of 4 ns, moved no width by more than 0.3 ps at MN1 and MN4 of 1.0 and 1.0 um and of 2.0 and 1.5 um.
+
+The keeper ratios come from the keeper bench on the same schematic copy, run as ``signoff sim CONFIG keeper --schematic --corner slow --at temp=-40`` with signoff 1.6c, where CONFIG is a scratch copy of signoff/uccelldecks.toml whose schematic path points at that sizing's CDL. The bench judges each fight at VDDL 0.67 V, 50 mV below the slow corner's value, and the rows keeper_x, keeper_s and keeper_set need a ratio of 1.2 or more.
+
+.. list-table:: Sizing that the redraw uses, schematic at ss, -40 C, VDDH 1.08 V and VDDL 0.67 V
+   :header-rows: 1
+   :widths: 10 10 14 14 16 16 16
+
+   * - MN1 (um)
+     - MN4 (um)
+     - write1_ps
+     - write0_ps
+     - x_keeper_ratio
+     - s_keeper_ratio
+     - s_set_ratio
+   * - 1.0
+     - 1.0
+     - 313.9
+     - 279.9
+     - 2.61
+     - 2.99
+     - 3.83
+   * - 1.0
+     - 1.2
+     - 313.9
+     - 195.1
+     - 2.61
+     - 3.72
+     - 3.83
+   * - 1.0
+     - 1.5
+     - 313.9
+     - 134.7
+     - 2.61
+     - 4.87
+     - 3.83
+   * - 1.5
+     - 1.0
+     - 183.8
+     - 280.2
+     - 3.96
+     - 2.99
+     - 3.83
+   * - 1.5
+     - 1.2
+     - 184.1
+     - 195.1
+     - 3.96
+     - 3.72
+     - 3.83
+   * - 1.5
+     - 1.5
+     - 184.1
+     - 134.7
+     - 3.96
+     - 4.87
+     - 3.83
+   * - 2.0
+     - 1.0
+     - 133.5
+     - 280.5
+     - 5.21
+     - 2.99
+     - 3.83
+   * - 2.0
+     - 1.2
+     - 133.5
+     - 195.1
+     - 5.21
+     - 3.72
+     - 3.83
+   * - 2.0
+     - 1.5
+     - 133.5
+     - 134.7
+     - 5.21
+     - 4.87
+     - 3.83
+
+The issue's study gave 136 ps for each write at MN1 2.0 um and MN4 1.5 um and 317 and 283 ps at the present 1.0 and 1.0 um. This study reproduces them within 3.1 ps, and its own figures are those of the table. Every ratio meets the rows' 1.2. The widths hold for MN1 drawn as one 2.0 um finger. In the same deck MN1 as two 1.0 um fingers (ng=2) writes a 1 in 160 ps, and as two parallel 1.0 um devices in 154 ps.
+
+A second method checked the write of a 1 at MN1 2.0 um and MN4 1.5 um once. The same deck swept the pulse width from 110 to 160 ps in 5 ps steps. Widths up to 130 ps left S at 0.47 V or lower and Q low, and every width from 135 ps wrote, which brackets the bisection's answer.
