@@ -127,6 +127,74 @@ def test_strip_places_contacts_and_gate(tmp_path, spread):
     assert [shape.box for shape in canvas.shapes if shape.layer == "nmos"] == [(gate, 480, gate + 130, 480 + 640)]
 
 
+def test_fingers_in_two_strips_share_the_width(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=8)
+    upper = canvas.strip("n", 200, 1900, ["Y", "MN1.1", "VSS"], fingers={"MN1": 2})
+    lower = canvas.strip("n", 200, 480, ["Y", "MN1.2", "VSS"], fingers={"MN1": 2})
+    assert upper.gates["MN1.1"][2] == lower.gates["MN1.2"][2] == 320
+
+
+def test_fingers_off_the_grid_refused(tmp_path):
+    canvas = Canvas(inverter(tmp_path, nmos="155n"), sites=8)
+    with pytest.raises(LayoutError, match="does not split into 2 fingers"):
+        canvas.strip("n", 200, 480, ["Y", "MN1.1", "VSS"], fingers={"MN1": 2})
+
+
+@pytest.mark.parametrize("net", ["Y", "VSS"])
+def test_column_metal_as_drawn(tmp_path, net):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    strip = canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    x, bottom, top = strip.metal(net)
+    assert (x - 80, bottom, x + 80, top) in [shape.box for shape in canvas.shapes if shape.layer == "m1"]
+
+
+def offset_fingers(tmp_path, shift):
+    canvas = Canvas(inverter(tmp_path), sites=8)
+    canvas.strip("n", 200, 1900, ["Y", "MN1.1", "VSS"], fingers={"MN1": 2})
+    canvas.strip("n", 200 + shift, 480, ["Y", "MN1.2", "VSS"], fingers={"MN1": 2})
+    return canvas
+
+
+@pytest.mark.parametrize("bend, refused", [(930, True), (935, False), (1765, False), (1770, True)])
+def test_offset_gates_join_on_a_bar(tmp_path, bend, refused):
+    canvas = offset_fingers(tmp_path, 140)
+    with pytest.raises(LayoutError, match="do not share a gate line"):
+        canvas.join_gates("MN1.1", "MN1.2")
+    if refused:
+        with pytest.raises(LayoutError, match="comes near their diffusion"):
+            canvas.join_gates("MN1.1", "MN1.2", bend=bend)
+        return
+    canvas.join_gates("MN1.1", "MN1.2", bend=bend)
+    left = canvas.gate_x("MN1.1")[1].gates["MN1.1"][0]
+    bar = db.Region(db.Box(left, bend - 65, left + 140 + 130, bend + 65))
+    assert (bar - region(canvas, "poly", {"A"})).is_empty()
+
+
+def test_contact_on_a_wire_takes_no_pad(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    x, y = canvas.gate_contact("MN1", y=1400, metal_pad=False)
+    assert [shape.box for shape in canvas.shapes if shape.layer == "m1"][-1] == (x - 130, y - 80, x + 130, y + 80)
+
+
+@pytest.mark.parametrize("dx, jog", [(300, False), (1100, True)])
+def test_bare_line_from_a_wide_gate(tmp_path, dx, jog):
+    path = tmp_path / "uc_keeper_test.cdl"
+    path.write_text(INVERTER.replace("uc_inv_test", "uc_keeper_test").format(nmos="150n").replace(
+        "l=0.13u", "l=1.00u"))
+    canvas = Canvas(cdl.read(path)["uc_keeper_test"], sites=8)
+    canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    left, right, width = canvas.strips[0].gates["MN1"]
+    end = 480 + width + 180
+    x, y = canvas.gate_contact("MN1", y=end + 180 + 150, dx=left + dx - (left + right) // 2, bend=end, narrow=True)
+
+    # a line Gat_a wide from the gate's end up to the pad, and a jog along the end only from outside the gate
+    assert (db.Region(db.Box(x - 65, end, x + 65, y)) - region(canvas, "poly", {"A"})).is_empty()
+    assert not (db.Region(db.Box(x - 66, end, x + 66, y - 150)) - region(canvas, "poly", {"A"})).is_empty()
+    jogs = [shape for shape in canvas.shapes if shape.layer == "poly" and shape.box[1] == end - 65]
+    assert bool(jogs) == jog
+
+
 def test_strip_refuses_wrong_neighbours(tmp_path):
     canvas = Canvas(inverter(tmp_path), sites=4)
     with pytest.raises(LayoutError, match="MN1 joins Y and VSS"):

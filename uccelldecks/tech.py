@@ -24,12 +24,14 @@ RULES = {
     "Mn_a": 200,      # Metal2 to Metal5 width
     "Mn_b": 210,      # Metal2 to Metal5 space
     "Mn_c": 5,        # Metal2 to Metal5 enclosure of the via below
+    "NW_a": 620,      # NWell width
     "NW_b1": 1800,    # PWell width between NWells of different nets
     "NW_c": 310,      # NWell enclosure of P+ Activ
     "NW_d": 310,      # NWell space to N+ Activ
     "NW_e": 240,      # NWell enclosure of an NWell tie in N+ Activ
     "NW_f": 240,      # NWell space to a substrate tie in P+ Activ
     "pSD_c": 180,     # pSD enclosure of P+ Activ
+    "pSD_i": 300,     # pSD enclosure of a PMOS gate
     "pSD_j": 300,     # pSD space to N+ Activ
 }
 

@@ -90,6 +90,16 @@ class Strip:
                 return centre, self.bottom_top(height)
         raise LayoutError(f"no column of {net}")
 
+    def metal(self, net, index=0):
+        # the column's Metal1 as the canvas draws it over a centred stack of contacts
+        centre, height = [(c, h) for name, c, h in self.columns if name == net][index]
+        bottom, top = self.bottom_top(height)
+        pitch = RULES["Cnt_a"] + RULES["Cnt_b"]
+        count = max(1, (height - 2 * RULES["Cnt_c"] + RULES["Cnt_b"]) // pitch)
+        stack = count * RULES["Cnt_a"] + (count - 1) * RULES["Cnt_b"]
+        low = (bottom + top - stack) // 2
+        return centre, low - RULES["M1_c1"], low + stack + RULES["M1_c1"]
+
     def top(self, net):
         return self.column(net)[1][1]
 
@@ -119,12 +129,13 @@ class Canvas:
             raise LayoutError(f"empty {layer} box {box} in {self.name}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
 
-    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None, contact_all=False):
+    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None, contact_all=False, fingers=None):
         devices = self.circuit.devices
         widths, lengths = {}, {}
-        # a device drawn as several fingers is named NAME.N in the strip and shares its width among them
+        # a device drawn as several fingers is named NAME.N and shares its width among them, some of which may lie
+        # in other strips
         base = {item: item.split(".")[0] for item in items[1::2]}
-        fingers = {name: list(base.values()).count(name) for name in base.values()}
+        fingers = {**{name: list(base.values()).count(name) for name in base.values()}, **(fingers or {})}
         for index in range(1, len(items), 2):
             item = items[index]
             device = devices[base[item]]
@@ -187,7 +198,7 @@ class Canvas:
                 return (left + right) // 2, strip
         raise LayoutError(f"{device} is in no strip")
 
-    def gate_contact(self, device, y=None, dx=0, bend=None):
+    def gate_contact(self, device, y=None, dx=0, bend=None, metal_pad=True, narrow=False):
         x, strip = self.gate_x(device)
         left, right, width = strip.gates[device]
         bottom, top = strip.bottom_top(width)
@@ -209,31 +220,53 @@ class Canvas:
         if dx and bend is None:
             # the jog is as tall as the pad, so that no notch opens between the pad and the gate line
             self.add("poly", (min(x, cx) - half_line, y - pad // 2, max(x, cx) + half_line, y + pad // 2), net)
-        elif dx:
-            self.add("poly", (min(x, cx) - half_line, turn - half_line, max(x, cx) + half_line, turn + half_line), net)
+        elif bend is not None:
+            # a bare line that leaves a wide gate's end inside its span needs no jog along the end
+            inside = narrow and left <= cx - half_line and cx + half_line <= right
+            if dx and not inside:
+                self.add("poly", (min(x, cx) - half_line, turn - half_line, max(x, cx) + half_line, turn + half_line),
+                         net)
             if turn != y:
-                # as wide as the pad, so that the turn leaves no notch above it
-                self.add("poly", (cx - pad // 2, min(turn, y), cx + pad // 2, max(turn, y) + half_line), net)
+                # as wide as the pad, so that the turn leaves no notch above it, or a bare line under a wide gate's end
+                width = RULES["Gat_a"] if narrow else pad
+                self.add("poly", (cx - width // 2, min(turn, y), cx + width // 2, max(turn, y) + half_line), net)
         self.add("poly", (cx - pad // 2, y - pad // 2, cx + pad // 2, y + pad // 2), net)
         contact = RULES["Cnt_a"]
         self.add("pc", (cx - contact // 2, y - contact // 2, cx + contact // 2, y + contact // 2), net)
 
         # the Metal1 pad is the smallest square that meets M1_d on its own
-        metal = math.isqrt(AREAS["M1_d"])
-        self.add("m1", (cx - metal // 2, y - metal // 2, cx + metal // 2, y + metal // 2), net)
+        if metal_pad:
+            metal = math.isqrt(AREAS["M1_d"])
+            self.add("m1", (cx - metal // 2, y - metal // 2, cx + metal // 2, y + metal // 2), net)
+        else:
+            # a contact on a horizontal wire of its own net takes only the endcap that M1_c1 asks for
+            self.add("m1", (cx - contact // 2 - RULES["M1_c1"], y - contact // 2, cx + contact // 2 + RULES["M1_c1"],
+                            y + contact // 2), net)
         return cx, y
 
-    def join_gates(self, upper, lower):
+    def join_gates(self, upper, lower, bend=None):
         # the gate lines join over the span they share, so gates of unequal length join too
         x1, strip1 = self.gate_x(upper)
         x2, strip2 = self.gate_x(lower)
         left, right, width1 = strip1.gates[upper]
         low, high, width2 = strip2.gates[lower]
-        if min(right, high) - max(left, low) < RULES["Gat_a"] or self.gate_nets[upper] != self.gate_nets[lower]:
-            raise LayoutError(f"{upper} and {lower} do not share a gate line")
+        net = self.gate_nets[upper]
+        if self.gate_nets[lower] != net:
+            raise LayoutError(f"{upper} and {lower} do not share a gate net")
         bottom = strip1.bottom_top(width1)[0]
         top = strip2.bottom_top(width2)[1]
-        self.add("poly", (max(left, low), top, min(right, high), bottom), self.gate_nets[upper])
+        if bend is None:
+            if min(right, high) - max(left, low) < RULES["Gat_a"]:
+                raise LayoutError(f"{upper} and {lower} do not share a gate line")
+            self.add("poly", (max(left, low), top, min(right, high), bottom), net)
+            return
+        # gate lines apart in x meet on a bar at height bend
+        if not top + RULES["Gat_d"] + RULES["Gat_a"] // 2 <= bend <= bottom - RULES["Gat_d"] - RULES["Gat_a"] // 2:
+            raise LayoutError(f"the bar joining {upper} and {lower} at {bend} comes near their diffusion")
+        half = RULES["Gat_a"] // 2
+        self.add("poly", (left, bend - half, right, bottom), net)
+        self.add("poly", (low, top, high, bend + half), net)
+        self.add("poly", (min(left, low), bend - half, max(right, high), bend + half), net)
 
     def m1(self, net, points, width=RULES["M1_a"]):
         self._path("m1", net, points, width)
