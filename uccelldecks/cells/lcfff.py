@@ -1,125 +1,250 @@
 import math
 
 from uccelldecks.layout.canvas import Canvas, LayoutError
-from uccelldecks.layout.router import Router
-from uccelldecks.tech import AREAS, ISLAND_EDGE, ISLAND_WINDOW, RULES, VDDL_RAIL
+from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_OVERHANG, PSD_BAND, RAIL_HALF,
+                              ROW_HEIGHT, RULES, TAP_PSD_HALF, VDDL_RAIL)
 
-SPREAD = 100
-WIDE_SPREAD = 180
-ISLAND_INSET = 80
-ABOVE = 1930
+SITES = 27
 ISLAND_PMOS_TOP = 1200
-STACK_OFFSET = 300
-DROP_OFFSET = 400
-MN3_SHIFT = 170
-MN3_BEND = 370
-STACK_CONTACTS = {"MN2": -90, "MN5": 90}
-STACK_SPREAD = 160
-
-
-def end_region():
-    return RULES["Cnt_c"] + RULES["Cnt_a"] + RULES["Cnt_f"] + SPREAD
+VDDL_STACK_OFFSET = 300
+VDDL_STRETCH = 260
 
 
 def lcfff_x1(circuit):
-    canvas = Canvas(circuit, sites=32)
-    spread = {"*": SPREAD}
+    canvas = Canvas(circuit, sites=SITES)
+    pad = math.isqrt(AREAS["M1_d"])
+    via_pad = RULES["V1_a"] + 2 * RULES["V1_c1"]
+    half = RULES["M1_a"] // 2
+    contact_clear = RULES["Cnt_a"] // 2 + RULES["Cnt_e"]
+    # from a column's centre to the centre of a contact pad that keeps M1_b to the column's Metal1
+    beside = half + RULES["M1_b"] + pad // 2
 
-    # the island sits just inside the left window edge, with the input inverter's NMOS beside it
-    canvas.strip("n", 200, 480, ["VSS", "MN10", "db"], spread)
-    x0 = ISLAND_EDGE + ISLAND_INSET
+    # rows the wells and implants leave to NMOS and PMOS
+    nmos_floor = TAP_PSD_HALF + RULES["pSD_j"]
+    above_island = ISLAND_WINDOW[1] + RULES["NW_d"]
+    pmos_ceiling = PSD_BAND[1] - RULES["pSD_i"]
+    rail_clear = RAIL_HALF + RULES["M1_b"] + pad // 2
+
+    # Metal2 tracks over the NMOS, the lower one's vias clear of the keep-out at the bottom edge
+    low_track = METAL2_KEEPOUT + via_pad // 2
+    p_track = low_track + via_pad + RULES["Mn_b"]
+
+    # the gate contacts above the strips take a Via1 whose Metal2 keeps the keep-out at the top edge
+    contact_row = ROW_HEIGHT - METAL2_KEEPOUT - via_pad // 2
+    # a one-contact column under the contact row keeps M1_b to the contact pads
+    low_top = contact_row - pad // 2 - RULES["M1_b"] - RULES["M1_c1"] + RULES["Cnt_c"]
+
+    # the input NMOS at the left edge, and the island as near it as the VDDH NWell left of its notch stays NW_a wide
+    inverter = canvas.strip("n", RULES["Act_b"], nmos_floor, ["VSS", "MN10", "db"])
+    x0 = max(ISLAND_EDGE, RULES["NW_b1"] + RULES["NW_a"] - NWELL_OVERHANG)
     low, high = ISLAND_WINDOW
     tap_width = RULES["Cnt_a"] + 2 * RULES["Cnt_c"]
     tap = x0 + RULES["NW_e"] + tap_width // 2
-    island_pmos = canvas.strip("pl", tap + tap_width // 2 + RULES["Act_b"], ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"], spread)
+    island_pmos = canvas.strip("pl", tap + tap_width // 2 + RULES["Act_b"], ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"])
     x1 = island_pmos.right + RULES["NW_c"]
     canvas.frame(island=(x0, x1))
     tap_y = (low + high) // 2
     canvas.island_tap(tap, tap_y)
+    notch_right = canvas.notch[1]
 
     # VDDL from the island tie and the PMOS source to the Metal3 rail, left of the island
-    source, (bottom, top) = island_pmos.column("VDDL")
+    source, _ = island_pmos.column("VDDL")
     rail = (VDDL_RAIL[0] + VDDL_RAIL[1]) // 2
-    stack = x0 - STACK_OFFSET
+    stack = x0 - VDDL_STACK_OFFSET
     canvas.m1("VDDL", [(source, tap_y), (stack, tap_y), (stack, rail)])
     canvas.via1("VDDL", stack, rail, along="square")
     canvas.via2("VDDL", stack, rail)
 
     # the Metal2 between the two vias connects nothing else and is stretched to meet Mn_d
-    pad = RULES["V1_a"] + 2 * RULES["V1_c1"]
-    canvas.add("m2", (stack - pad // 2, rail - 260, stack + pad // 2, rail + 260), "VDDL")
+    canvas.add("m2", (stack - via_pad // 2, rail - VDDL_STRETCH, stack + via_pad // 2, rail + VDDL_STRETCH), "VDDL")
 
-    # NMOS above the island, with MN1 on the gate line of the island PMOS
-    devices = ["x", "MN2", "n1", "MN1", "n2", "MN3", "VSS", "MN4", "n3", "MN5", "s"]
-    trial = canvas.strip("n", 0, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, draw=False)
-    start = island_pmos.gates["MP10"][0] - trial.gates["MN1"][0]
-    # two contacts a column keep the stack's Metal1 below the gate contacts above it
-    above = canvas.strip("n", start, ABOVE, devices, {**spread, "MN3": STACK_SPREAD}, contacts=2)
-    if start < stack + 600 or above.right > x1 + RULES["NW_b1"] - RULES["NW_d"]:
-        raise LayoutError(f"NMOS above the island span {start} to {above.right}, outside the island section")
+    # X's stack above the island, its drain at the edge next to the precharge devices
+    stack_items = ["VSS", "MN3", "n2", "MN1.1", "n1", "MN2", "x"]
+    trial = canvas.strip("n", 0, above_island, stack_items, draw=False, contact_all=True, fingers={"MN1": 2})
+    right = notch_right - RULES["NW_d"]
+    upper = canvas.strip("n", right - trial.right, above_island, stack_items, contact_all=True, fingers={"MN1": 2})
 
-    # the stack's VSS leaves on Metal2 past the island and drops to the rail
-    ground, (bottom, top) = above.column("VSS")
-    level = (bottom + top) // 2
-    drop = above.right + DROP_OFFSET
-    canvas.via1("VSS", ground, level, along="y")
-    canvas.m2("VSS", [(ground, level), (drop, level)])
-    canvas.via1("VSS", drop, level, along="square")
-    canvas.m1("VSS", [(drop, level), (drop, 0)])
+    # MN1's second finger beside the island, under the first
+    lower = canvas.strip("n", x1 + RULES["NW_d"], nmos_floor, ["n2", "MN1.2", "n1"], fingers={"MN1": 2})
+    gap = (lower.bottom_top(upper.gates["MN1.1"][2])[1] + above_island) // 2
+    canvas.join_gates("MN1.1", "MN1.2", bend=gap)
+    for net in ("n2", "n1"):
+        high_x, high_bottom, _ = upper.metal(net)
+        low_x, _, low_top_edge = lower.metal(net)
+        canvas.m1(net, [(high_x, high_bottom + half), (high_x, gap), (low_x, gap), (low_x, low_top_edge - half)])
 
-    # VDDH section, the storage inverters under their PMOS
-    begin = x1 + RULES["NW_b1"] + RULES["NW_c"]
-    # a wide spread keeps each column's way down clear of its neighbours' gate contacts
-    wide = {"*": WIDE_SPREAD}
-    precharge = canvas.strip("p", begin, 3300, ["VDD", "MP1", "x", "MP2", "VDD", "MP4", "x"], wide)
-    chain = canvas.strip("p", precharge.right + RULES["Act_b"], 3300, ["VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"], spread)
-    canvas.strip("n", chain.gates["MP6"][0] - end_region(), 480, ["s", "MN7", "VSS", "MN6", "qb"], spread)
-    output = canvas.strip("p", chain.right + RULES["Act_b"], 3300, ["VDD", "MP7", "Q"], spread)
-    canvas.strip("n", chain.right + RULES["Act_b"], 480, ["VSS", "MN8", "Q"], spread)
-    if output.right + 200 > canvas.width:
-        raise LayoutError(f"cell needs {output.right + 200} nm, more than {canvas.width}")
-    canvas.tie(*[strip for strip in canvas.strips if strip is not above])
+    # the stack's VSS drops to the rail between the island's Metal1 and the finger beside it
+    ground, ground_bottom, _ = upper.metal("VSS")
+    drain, _ = island_pmos.column("db")
+    drop = drain + RULES["Cnt_a"] // 2 + RULES["M1_b"] + half
+    canvas.m1("VSS", [(ground, ground_bottom + half), (ground, gap), (drop, gap), (drop, 0)])
+
+    # the precharge, keeper and storage PMOS, low enough for their gate contacts above them
+    pmos_left = notch_right + RULES["NW_c"]
+    chain_items = ["x", "MP1", "VDD", "MP2", "x", "MP4", "VDD", "MP3", "s", "MP6", "VDD", "MP5", "qb"]
+    trial = canvas.strip("p", 0, low_top, chain_items, draw=False)
+    # MP4's poly end keeps Gat_b to MP2's contact pad, which stands a pad clear of the VDD column
+    mp4_left = trial.x["VDD"][0] + beside + pad // 2 + RULES["Gat_b"]
+    column_gap = trial.gates["MP4"][0] - trial.x["x"][1] - RULES["Cnt_a"] // 2
+    chain = canvas.strip("p", pmos_left, low_top, chain_items,
+                         {"MP4": max(0, column_gap + mp4_left - trial.gates["MP4"][0] - RULES["Cnt_f"])})
+    output = canvas.strip("p", chain.right + RULES["Act_b"], pmos_ceiling, ["VDD", "MP7", "Q"])
+
+    # MN5's fingers, the feedback and the Qb inverter's NMOS under their PMOS, S's drains in line
+    s_column, s_bottom, s_top = chain.metal("s")
+    keeper_items = ["s", "MN5.2", "n3", "MN5.1", "s", "MN7", "VSS", "MN6", "qb"]
+    fingers = {"MN5": 2}
+    trial = canvas.strip("n", 0, nmos_floor, keeper_items, draw=False, fingers=fingers)
+    keeper = canvas.strip("n", s_column - trial.x["s"][1], nmos_floor, keeper_items, fingers=fingers)
+    driver = canvas.strip("n", keeper.right + RULES["Act_b"], nmos_floor, ["VSS", "MN8", "Q"])
+    if driver.x["VSS"][0] != output.x["VDD"][0] or driver.right + RULES["Act_b"] // 2 > canvas.width:
+        raise LayoutError(f"MN8 does not stand under MP7 inside the cell ({driver.right} nm)")
+
+    # MN4's fingers left of them, a contact pad for MN5 between
+    s_far = keeper.x["s"][0]
+    # MN5's contact pad stands half a pad further left, so that P rises away from S's far drain
+    p_pad = s_far - beside - pad // 2
+    mn4_items = ["VSS", "MN4.1", "n3", "MN4.2", "VSS"]
+    trial = canvas.strip("n", 0, nmos_floor, mn4_items, draw=False, fingers={"MN4": 2})
+    mn4 = canvas.strip("n", p_pad - beside - trial.x["VSS"][1], nmos_floor, mn4_items, fingers={"MN4": 2})
+    canvas.tie(*[strip for strip in canvas.strips if strip is not upper])
 
     # gates
-    for upper, lower in (("MP5", "MN6"), ("MP6", "MN7"), ("MP7", "MN8"), ("MN1", "MP10")):
-        canvas.join_gates(upper, lower)
-    contacts = {}
-    for device in ("MN10", "MN6", "MN7", "MN8", "MP1", "MP2", "MP4", "MP3"):
-        contacts[device] = canvas.gate_contact(device)
+    canvas.join_gates("MP5", "MN6")
+    canvas.join_gates("MP7", "MN8")
+    contacts = {"MN10": canvas.gate_contact("MN10"), "MN1.1": canvas.gate_contact("MN1.1", y=contact_row)}
 
-    # gate contacts next to an Activ edge keep Cnt_e to it
-    clear = RULES["Cnt_a"] // 2 + RULES["Cnt_e"]
+    # MN3 takes qb left of the stack, its poly passing under the VSS column, and D rises left of it to MP10
+    mn3_x = upper.x["VSS"][0] - beside
+    d_x = mn3_x - RULES["Mn_b"] - RULES["Mn_a"] // 2 - via_pad // 2
+    mp10 = canvas.gate_x("MP10")[0]
+    d_y = ISLAND_PMOS_TOP + contact_clear
+    contacts["MP10"] = canvas.gate_contact("MP10", y=d_y, dx=d_x - mp10, bend=d_y - pad // 2 + RULES["Gat_a"] // 2)
+    mn3_y = contacts["MP10"][1] + pad + RULES["Gat_b"]
+    bar = above_island - RULES["Gat_d"] - RULES["Gat_a"] // 2
+    contacts["MN3"] = canvas.gate_contact("MN3", y=mn3_y, dx=mn3_x - canvas.gate_x("MN3")[0], bend=bar)
 
-    # stack contacts above the NMOS step away from the neighbouring gate's poly end
-    for device, dx in STACK_CONTACTS.items():
-        contacts[device] = canvas.gate_contact(device, y=above.bottom_top(above.gates[device][2])[1] + clear, dx=dx)
+    # MN2 takes P below the stack, its poly passing under X's drain to the well edge
+    p_x = right + RULES["Gat_d"] + pad // 2
+    mn2 = canvas.gate_x("MN2")[0]
+    contacts["MN2"] = canvas.gate_contact("MN2", y=p_track + via_pad, dx=p_x - mn2, bend=gap)
 
-    # MN1 and MN4 take their contacts low enough to clear the poly ends of their neighbours
-    channel = ISLAND_PMOS_TOP + clear
-    canvas.gate_contact("MN1", y=channel)
-    contacts["MN4"] = canvas.gate_contact("MN4", y=channel, dx=60)
+    # precharge and feedback gates above the chain, clear of the VDD columns that rise to the rail, MP1's left of
+    # X's drain column so that no D pad stands over X
+    vdd = chain.x["VDD"]
+    for device, x in (("MP1", chain.x["x"][0] - beside), ("MP2", vdd[0] + beside)):
+        contacts[device] = canvas.gate_contact(device, y=contact_row, dx=x - canvas.gate_x(device)[0])
+    # the keepers' wide gates take their contacts on bare poly lines at their far ends, away from S's columns
+    mp6_top = chain.bottom_top(chain.gates["MP6"][2])[1]
+    mp6_x = vdd[2] - beside
+    contacts["MP6"] = canvas.gate_contact("MP6", y=contact_row, dx=mp6_x - canvas.gate_x("MP6")[0],
+                                          bend=mp6_top + RULES["Gat_c"], narrow=True)
+    # MN7 takes qb under MP6's contact, through one Metal2 drop
+    _, _, keeper_vss_top = keeper.metal("VSS")
+    mn7_top = keeper.bottom_top(keeper.gates["MN7"][2])[1]
+    # the pad clears the end of the gate by Gat_b, so that no notch opens beside the bare line
+    mn7_y = max(keeper_vss_top + RULES["M1_b"], mn7_top + RULES["Gat_c"] + RULES["Gat_b"]) + pad // 2
+    contacts["MN7"] = canvas.gate_contact("MN7", y=mn7_y,
+                                          dx=contacts["MP6"][0] - canvas.gate_x("MN7")[0],
+                                          bend=mn7_top + RULES["Gat_c"], narrow=True)
+    q_column = driver.x["Q"][0]
+    mn8_y = driver.metal("VSS")[2] + RULES["M1_b"] + pad // 2
+    contacts["MN8"] = canvas.gate_contact("MN8", y=mn8_y, dx=q_column - beside - canvas.gate_x("MN8")[0])
 
-    # MN3's contact goes below as well, its poly turning aside above MN1's contact
-    canvas.gate_contact("MN3", y=channel, dx=MN3_SHIFT, bend=channel + MN3_BEND)
+    # X on one Metal1 line under the chain, from the stack's drain to MP3's gate
+    x_line = chain.bottom_top(chain.gates["MP3"][2])[0] - contact_clear
+    x_drain, _ = upper.column("x")
+    mp3 = canvas.gate_x("MP3")[0]
+    # MP4's poly neck comes down over S's far drain, its pad clear of MN5's via beside it, and MP3's contact stands
+    # as far from S's column as the neck lets it
+    neck = s_far + pad // 2 - half
+    mp3_contact = neck + RULES["Gat_a"] // 2 + RULES["Gat_b"] + pad // 2
+    canvas.gate_contact("MP3", y=x_line, dx=mp3_contact - mp3, metal_pad=False)
+    canvas.m1("x", [(x_drain, x_line), (mp3_contact, x_line)])
+    for index, column in enumerate(chain.x["x"]):
+        canvas.m1("x", [(column, x_line), (column, chain.metal("x", index)[1] + half)])
 
-    # db runs from the island drain under the channel to MN4's contact
-    drain, (bottom, top) = island_pmos.column("db")
-    middle = (bottom + top) // 2
-    canvas.m1("db", [(drain, middle), (contacts["MN4"][0], middle), contacts["MN4"]])
+    # S from its PMOS down to its NMOS, across to the Qb inverter's gates
+    _, _, keeper_s_top = keeper.metal("s", 1)
+    canvas.m1("s", [(s_column, s_bottom + half), (s_column, keeper_s_top - half)])
+    s_line = x_line - RULES["M1_a"] - RULES["M1_b"]
+    mn6 = canvas.gate_x("MN6")[0]
+    s_contact = keeper.x["VSS"][0]
+    canvas.gate_contact("MN6", y=s_line, dx=s_contact - mn6, metal_pad=False)
+    canvas.m1("s", [(s_column, s_line), (s_contact, s_line)])
 
-    # P joins its two gates over MN3's contact on Metal2
-    for device in ("MN2", "MN5"):
-        canvas.via1("P", *contacts[device], along="square")
-    canvas.m2("P", [contacts["MN2"], contacts["MN5"]])
+    # S over MN5's fingers to their far drain and, through a poly neck under X, to MP4's gate
+    _, _, n3_top = keeper.metal("n3")
+    strap = n3_top + RULES["M1_b"] + half
+    _, _, far_top = keeper.metal("s")
+    canvas.m1("s", [(s_far, far_top - half), (s_far, strap), (s_column, strap)])
+    mn5_top = keeper.bottom_top(keeper.gates["MN5.2"][2])[1]
+    neck_y = mn5_top + RULES["Gat_c"] + RULES["Gat_b"] + pad // 2
+    mp4_left, mp4_right, mp4_width = chain.gates["MP4"]
+    if not mp4_left + pad // 2 <= neck <= mp4_right - pad // 2:
+        raise LayoutError(f"MP4's gate does not reach over S's far drain at {s_far}")
+    mp4_bottom = chain.bottom_top(mp4_width)[0]
+    canvas.gate_contact("MP4", y=neck_y, dx=neck - (mp4_left + mp4_right) // 2, bend=mp4_bottom - RULES["Gat_c"],
+                        narrow=True)
+    canvas.m1("s", [(s_far, strap), (s_far, neck_y)])
+
+    # MN4's fingers leave on a poly bar to the left, MN5's to the left of S's far drain
+    bar_y = nmos_floor - RULES["Gat_d"] - RULES["Gat_a"] // 2
+    for strip, first, second, device, net, x in ((mn4, "MN4.1", "MN4.2", "MN4.1", "db", mn4.x["VSS"][0] - beside),
+                                                  (keeper, "MN5.2", "MN5.1", "MN5.2", "P", p_pad)):
+        left, _, _ = strip.gates[first]
+        _, right_edge, _ = strip.gates[second]
+        canvas.add("poly", (left, bar_y - RULES["Gat_a"] // 2, right_edge, bar_y + RULES["Gat_a"] // 2), net)
+        contacts[device] = canvas.gate_contact(device, y=rail_clear, dx=x - canvas.gate_x(device)[0], bend=bar_y)
+
+    # D along the contact row from MN1 to MP1, and down to the input inverter
+    canvas.m1("D", [(d_x, contacts["MP10"][1]), (d_x, contact_row), (contacts["MP1"][0], contact_row)])
+    d_track = rail + VDDL_STRETCH + RULES["Mn_b"] + RULES["Mn_a"] // 2
+    canvas.via1("D", d_x, d_track, along="square")
+    canvas.via1("D", contacts["MN10"][0], contacts["MN10"][1], along="square")
+    canvas.m2("D", [(d_x, d_track), (contacts["MN10"][0], d_track), contacts["MN10"]])
+
+    # qb on the Metal2 track over the contact row, from MN3 over MP2 and MP6 to Qb's drains and MN7
+    qb_column = keeper.x["qb"][0]
+    canvas.via1("qb", mn3_x, contacts["MN3"][1], along="square")
+    canvas.m2("qb", [(mn3_x, contacts["MN3"][1]), (mn3_x, contact_row), (qb_column, contact_row)])
+    for x in (contacts["MP2"][0], contacts["MP6"][0], qb_column):
+        canvas.via1("qb", x, contact_row, along="square")
+    canvas.via1("qb", *contacts["MN7"], along="square")
+    canvas.m2("qb", [(contacts["MN7"][0], contact_row), contacts["MN7"]])
+    _, _, qb_keeper_top = keeper.metal("qb")
+    canvas.m1("qb", [(qb_column, contact_row), (qb_column, qb_keeper_top - half)])
+    canvas.m1("qb", [(qb_column, contacts["MN8"][1]), (contacts["MN8"][0], contacts["MN8"][1])])
+
+    # Q joins its drains under the output PMOS
+    _, _, q_low_top = driver.metal("Q")
+    _, q_high_bottom, _ = output.metal("Q")
+    canvas.m1("Q", [(q_column, q_low_top - half), (q_column, q_high_bottom + half)])
+
+    # P on a Metal2 track under X and S, from MN2 to MN5's pad
+    canvas.via1("P", *contacts["MN2"], along="square")
+    canvas.via1("P", p_pad, p_track, along="square")
+    canvas.m2("P", [contacts["MN2"], (contacts["MN2"][0], p_track), (p_pad, p_track)])
+    canvas.m1("P", [contacts["MN5.2"], (p_pad, p_track)])
+
+    # n3 from MN4's fingers to MN5's on the lower track
+    for x in (mn4.x["n3"][0], keeper.x["n3"][0]):
+        canvas.via1("n3", x, low_track, along="square")
+    canvas.m2("n3", [(mn4.x["n3"][0], low_track), (keeper.x["n3"][0], low_track)])
+
+    # db from the island to the input NMOS on Metal1 and to MN4's pad on Metal2
+    _, db_low, _ = island_pmos.metal("db")
+    mn10_db, _, _ = inverter.metal("db")
+    canvas.m1("db", [(drain, db_low + half), (drain, rail_clear), (mn10_db, rail_clear)])
+    canvas.via1("db", mn10_db, low_track, along="square")
+    canvas.via1("db", contacts["MN4.1"][0], low_track, along="square")
+    canvas.m2("db", [(mn10_db, low_track), (contacts["MN4.1"][0], low_track)])
 
     # pins
-    metal = math.isqrt(AREAS["M1_d"])
     for device, net in (("MN10", "D"), ("MN2", "P")):
         x, y = contacts[device]
-        canvas.pin(net, (x - metal // 2, y - metal // 2, x + metal // 2, y + metal // 2))
-    x, (bottom, top) = canvas.strips[-1].column("Q")
+        canvas.pin(net, (x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
     contact = RULES["Cnt_a"]
-    canvas.pin("Q", (x - contact // 2, bottom + RULES["Cnt_c"], x + contact // 2, top - RULES["Cnt_c"]))
-
-    Router(canvas).route_all(["s", "qb", "D", "x", "db", "Q"])
+    _, low_q, high_q = driver.metal("Q")
+    canvas.pin("Q", (q_column - contact // 2, low_q, q_column + contact // 2, high_q))
     return canvas
