@@ -6,7 +6,7 @@ The library's cells abut the kit's sg13g2_stdcell cells in the same rows. Their 
 How the cells are drawn
 -----------------------
 
-The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. A maze router on Metal1 and Metal2 connects the nets. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
+The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. A maze router on Metal1 and Metal2 connects the nets of uc_pgen2_x1. The description of uc_lcfff_x1 draws each of its wires itself, so that no net that switches against X or S runs beside them. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
 
 Row conventions
 ---------------
@@ -51,7 +51,7 @@ The generator enforces two of these conventions itself. It refuses Metal2 inside
 Cell sizes
 ----------
 
-The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml``, on GDS freshly built from the project's sources. The area is the CELL.area_um2 figure of its lvs check.
+The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check. The area ratio is the lcfff_area_vs_dfrbp figure of ``signoff run signoff/uccelldecks.toml --only lvs,goals`` on the same GDS.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +68,19 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - 50.803
      - no kit reference
    * - uc_lcfff_x1
-     - 32
-     - 15.36
-     - 58.061
-     - area ratio 1.103 (goal lcfff_area_vs_dfrbp)
+     - 27
+     - 12.96
+     - 48.989
+     - area ratio 0.931 (goal lcfff_area_vs_dfrbp, met)
    * - sg13g2_dfrbp_1
      - 29
      - 13.92
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
 
-The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1. The drawn cell is three sites wider and misses the goal, which stands on the pending list. Its keepers have 1 um channels and its discharge stacks 1 um devices, as the schematic sizing asks, and those set the width.
+The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it two sites narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
-Both cells pass signoff's lock, drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. The routed, logic, liberty, arcs, spec and goals checks fail, and each failing item stands in signoff's pending list with its reason. There is no block yet, the cells have no Liberty or Verilog yet, and the benches are not all written or do not yet meet their rows.
+Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and ``signoff run signoff/uccelldecks.toml --only faults`` catches the three faults of the domains deck. The lock, routed, logic, liberty, arcs and spec checks were not part of these runs. Signoff's pending list gives each item that a whole run still fails, with its reason.
 
 The pulse generator
 -------------------
@@ -90,10 +90,10 @@ uc_pgen2_x1 is the static XOR-type generator that the architecture names as the 
 The VDDL island of uc_lcfff_x1
 ------------------------------
 
-uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.25 um, which leaves 11.11 um to the right edge.
+uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.05 um, as the domains deck measured it in the run named below, which leaves 8.91 um to the right edge. It starts 0.08 um right of the window's left limit, so that the strip of VDDH NWell left of the island's cut keeps the NWell width of NW.a.
 
-NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 6.05 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
+NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 5.85 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
 
-The generator uses the section above and beside the island for NMOS. It places the NMOS stack MN2, MN1, MN3, MN4, MN5 above the island, with MN1 on the gate line of the island PMOS, since both have D as their gate. The generator draws a shared gate line only between two devices with the same gate net and the same x span, and refuses otherwise. MN10 sits beside the island at the bottom left. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
+The generator uses the section above and beside the island for NMOS. X's discharge stack MN3, MN1 and MN2 stands above the island with X's drain at the right end of the cut, next to the precharge PMOS, so that X runs on one short Metal1 line under the PMOS to the gate of MP3. MN1's second finger stands beside the island under the first. The generator joins the gate lines of two devices with the same gate net over the span they share, or, where the lines stand apart in x as those of MN1's fingers do, on a poly bar between the strips, and refuses devices on different gate nets. MN10 sits left of the island at the bottom. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
 
-The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI. In the first runs of this library ``uccelldecks check island`` (uccelldecks/island.py, tested by tests/test_island.py) stood in for D4, and D4 now uses its measurement. On the 32-site cell of the signoff run above, ``uccelldecks check island build/gds/uc_lcfff_x1.gds``, alone and with ``--array``, reported 1.800 um from the island to the nearest VDDH NWell, which is the NW.b1 minimum, with no finding. It did so on the cell alone and on an array with kit neighbours in both flips, with sg13g2_inv_1, sg13g2_dfrbp_1 and fill cells in the flipped row above. The array holds 12 islands, and the check examined all of them.
+The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI. On the GDS of the signoff run above, ``make domains``, which runs ``uccelldecks check domains build/gds/uccelldecks.gds --supplies VDDH,VDDL`` with kit neighbours beside each row cell in both flips, found the island inside its window and 1.800 um from the nearest VDDH NWell, which is the NW.b1 minimum, and reported no finding.
