@@ -84,7 +84,7 @@ Three faults are planted in copies of the project by signoff's faults check. Eac
      - patch
      - finding
    * - vddl_into_vddh_inverter
-     - D drives the gate of the Qb inverter in place of S, in the schematic and so in the generated layout.
+     - D drives the gate of the Qb inverter in place of S, in the schematic and in the layout description.
      - D1, a second VDDH PMOS gate on D
    * - vddl_pmos_in_vddh_well
      - The island loses its VDDL tie and is joined to the VDDH NWell, so the input inverter's PMOS sits in a well tied to VDDH.
