@@ -240,6 +240,11 @@ The plan's latest review read the revision that added the section on layout dens
      - A write_margin taken from an ideal pulse (50 ps edges, full peak) passes where captures fail. With MN1 2.0 um and MN4 1.2 um at ss and -40 C the least write width was 309 ps and the generator's narrower pulse 416 ps, a margin of about 1.29 at 0.715 V, where lcfff_capture counted 14 misses.
      - The lcfff_write bench shapes its trapezoid after the generator's own pulse, with the edges and peak measured in the same run, and finds the least write widths by a bisection of 11 steps from 0 to 4000 ps.
      - Closed. On the landed uc_lcfff_x1 at slow, -40 C and VDDL 0.72 V, ``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.72`` (signoff 1.6c, extracted) counted 64 errors, and ``signoff sim ... lcfff_write`` at the same point gave write_margin 0.645, below 1.25. Between 0.78 and 0.80 V, where lcfff_capture went from 18 errors to none, lcfff_write gave 0.986 and 1.092. tests/test_write.py holds one bisection on the schematic to a sweep of the width in 5 ps steps.
+   * - H3
+     - serious
+     - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
+     - The bound is absolute, at most 330 ps for a 1 and for a 0 at ss, -40 C and 0.67 V. The 1.3 times ratio to the schematic stays as a check on the layout alone.
+     - Absolute bound met, ratio open. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380, the lcfff_write bench on the extracted 27-site cell at slow, -40 C and VDDL 0.67 V gave 238.28 ps for a 1 and 279.30 ps for a 0. ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40`` gave 191.41 and 208.98 ps, so the ratios are 1.245 and 1.336. The write of a 0 misses the ratio and stands on the pending list.
    * - H4
      - serious
      - One tech.py imported by the generator, the decks and the cases turns a mistyped rule into a clean result everywhere. NW.b1 typed as 1.08 um would move the island 0.72 um toward the row above with every gate passing, since the kit's DRC does not fire NW.b1 on working logic.
