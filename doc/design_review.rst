@@ -184,7 +184,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - serious
      - With ideal pulses at ss and VDDL 0.72 V the flop needs 600 to 700 ps of pulse to write a 1 at -40 C, 440 to 450 ps at 25 C and 300 to 350 ps at 125 C, so no generator within the 500 ps row serves it at -40 C, and at the other points the narrower pulse decides the VDDL.
      - Measure the flop's least pulse width as a figure and hold the narrower pulse above it with margin at every point that the VDDL sweep judges, or speed up the flop's write.
-     - Open. The VDDL sweep and the lcfff bench. Listed.
+     - Closed at the provisional VDDL. The lcfff_write bench measures the least write widths on a copy of the generator's pulse, and the project's rows write_margin and write_margin_low_vddl hold at least 1.25 at both corners and three temperatures. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380 the least margins were 1.973 and 1.489, both at slow and -40 C. The VDDL sweep judges the rows again at each candidate VDDL.
    * - P2
      - serious
      - P ends 557 to 692 ps after CLK at slow, and at slow, 125 C and 0.72 V D must hold about 850 to 900 ps after the edge. A scaled capture bench of the reviewer's passed 250 MHz and failed 280 MHz there (350 and 400 MHz at 0.81 V), against the lcfff_fmax row of at least 400 MHz and the plan's estimate of 474 MHz.
