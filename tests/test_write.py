@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 import sys
 from pathlib import Path
@@ -336,11 +337,13 @@ def test_main_garbled_vdd(tmp_path, capsys):
     assert "SIGNOFF_VDD is '1.08V'" in capsys.readouterr().err
 
 
-# The least widths come from the bench's bisection on the schematic at ss, -40 C and VDDL 0.62 V, where
-# writing a 1 takes far longer than writing a 0. A second simulation with its own pulse sources sweeps the
-# width in 5 ps steps around each answer, so that a factor in the width or a swapped write1 and write0
-# shows as a transition away from the answer.
+# The least widths come from the bench's bisection on the schematic at ss, -40 C and VDDL 0.62 V, with MN4
+# at its former 1.0 um so that a 0 writes far slower than a 1. The cell as sized writes both in about the same
+# time, where a swap could not show. A second simulation with its own pulse sources sweeps the width in 5 ps
+# steps around each answer, so that a factor in the width or a swapped write1 and write0 shows as a
+# transition away from the answer.
 VDDL = 0.62
+FORMER_MN4 = "w=1.00u"
 SWEEP = list(range(-20, 25, 5))
 
 
@@ -355,6 +358,7 @@ def schematic(tmp_path, monkeypatch):
                       f".param vdd={VDD}\n.param vddl={VDDL}\n")
     netlist = tmp_path / "cells.spice"
     lines = (ROOT / "cells/uc_lcfff_x1.cdl").read_text().splitlines()
+    lines = [re.sub(r"w=\S+", FORMER_MN4, line) if line.startswith("MN4 ") else line for line in lines]
     netlist.write_text("\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
     return header, netlist
 
@@ -388,7 +392,7 @@ def test_least_width_against_sweep_on_schematic(tmp_path, monkeypatch):
     writes = write.Writes(tmp_path, header, netlist, VDD, trials)
     widths = write.least_widths(writes, ["write1", "write0"], [0.0, 0.0], [write.LONGEST_PS] * 2, write.STEPS)
     least = {1: widths[0], 0: widths[1]}
-    assert least[1] - least[0] > 4 * SWEEP[-1], f"write1 {least[1]:.1f} ps and write0 {least[0]:.1f} ps are too close to tell apart"
+    assert abs(least[1] - least[0]) > 4 * SWEEP[-1], f"write1 {least[1]:.1f} ps and write0 {least[0]:.1f} ps are too close to tell apart"
 
     text, names = sweep_deck(header, netlist, least)
     deck = tmp_path / "sweep.sp"
