@@ -1,8 +1,8 @@
 import math
 
 from uccelldecks.layout.canvas import Canvas, LayoutError
-from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_OVERHANG, PSD_BAND, RAIL_HALF,
-                              ROW_HEIGHT, RULES, TAP_PSD_HALF, VDDL_RAIL)
+from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_BOTTOM, NWELL_OVERHANG, PSD_BAND,
+                              RAIL_HALF, ROW_HEIGHT, RULES, TAP_PSD_HALF, VDDL_RAIL)
 
 SITES = 27
 ISLAND_PMOS_TOP = 1200
@@ -21,6 +21,7 @@ def lcfff_x1(circuit):
 
     # rows the wells and implants leave to NMOS and PMOS
     nmos_floor = TAP_PSD_HALF + RULES["pSD_j"]
+    nmos_ceiling = min(NWELL_BOTTOM - RULES["NW_d"], PSD_BAND[0] - RULES["pSD_j"])
     above_island = ISLAND_WINDOW[1] + RULES["NW_d"]
     pmos_ceiling = PSD_BAND[1] - RULES["pSD_i"]
     rail_clear = RAIL_HALF + RULES["M1_b"] + pad // 2
@@ -90,15 +91,27 @@ def lcfff_x1(circuit):
                          {"MP4": max(0, column_gap + mp4_left - trial.gates["MP4"][0] - RULES["Cnt_f"])})
     output = canvas.strip("p", chain.right + RULES["Act_b"], pmos_ceiling, ["VDD", "MP7", "Q"])
 
-    # MN5's fingers, the feedback and the Qb inverter's NMOS under their PMOS, S's drains in line
+    # MN5's fingers and the feedback NMOS under their PMOS, S's drains in line
     s_column, s_bottom, s_top = chain.metal("s")
-    keeper_items = ["s", "MN5.2", "n3", "MN5.1", "s", "MN7", "VSS", "MN6", "qb"]
+    keeper_items = ["s", "MN5.2", "n3", "MN5.1", "s", "MN7", "VSS"]
     fingers = {"MN5": 2}
     trial = canvas.strip("n", 0, nmos_floor, keeper_items, draw=False, fingers=fingers)
     keeper = canvas.strip("n", s_column - trial.x["s"][1], nmos_floor, keeper_items, fingers=fingers)
-    driver = canvas.strip("n", keeper.right + RULES["Act_b"], nmos_floor, ["VSS", "MN8", "Q"])
-    if driver.x["VSS"][0] != output.x["VDD"][0] or driver.right + RULES["Act_b"] // 2 > canvas.width:
-        raise LayoutError(f"MN8 does not stand under MP7 inside the cell ({driver.right} nm)")
+
+    # the Qb inverter's NMOS at the top of the row under MP5, so that its gate line between the rows is short
+    inverter_items = ["VSS", "MN6", "qb"]
+    trial = canvas.strip("n", 0, 0, inverter_items, draw=False)
+    mn6_left, mn6_right, mn6_width = trial.gates["MN6"]
+    mp5_left = chain.gates["MP5"][0]
+    qb_inverter = canvas.strip("n", mp5_left - mn6_left, nmos_ceiling - mn6_width, inverter_items)
+
+    # MN8 under MP7
+    trial = canvas.strip("n", 0, nmos_floor, ["VSS", "MN8", "Q"], draw=False)
+    driver_left = output.x["VDD"][0] - trial.x["VSS"][0]
+    if driver_left < max(keeper.right, qb_inverter.right) + RULES["Act_b"] \
+            or driver_left + trial.right + RULES["Act_b"] // 2 > canvas.width:
+        raise LayoutError(f"MN8 does not stand under MP7 inside the cell ({driver_left} nm)")
+    driver = canvas.strip("n", driver_left, nmos_floor, ["VSS", "MN8", "Q"])
 
     # MN4's fingers left of them, a contact pad for MN5 between
     s_far = keeper.x["s"][0]
@@ -139,17 +152,16 @@ def lcfff_x1(circuit):
     mp6_x = vdd[2] - beside
     contacts["MP6"] = canvas.gate_contact("MP6", y=contact_row, dx=mp6_x - canvas.gate_x("MP6")[0],
                                           bend=mp6_top + RULES["Gat_c"], narrow=True)
-    # MN7 takes qb under MP6's contact, through one Metal2 drop
-    _, _, keeper_vss_top = keeper.metal("VSS")
-    mn7_top = keeper.bottom_top(keeper.gates["MN7"][2])[1]
-    # the pad clears the end of the gate by Gat_b, so that no notch opens beside the bare line
-    mn7_y = max(keeper_vss_top + RULES["M1_b"], mn7_top + RULES["Gat_c"] + RULES["Gat_b"]) + pad // 2
-    contacts["MN7"] = canvas.gate_contact("MN7", y=mn7_y,
-                                          dx=contacts["MP6"][0] - canvas.gate_x("MN7")[0],
-                                          bend=mn7_top + RULES["Gat_c"], narrow=True)
+    # MN7 takes qb from MP6 on a bare poly line midway between S's column and the Qb inverter's gate line
+    mn7_top = keeper.bottom_top(keeper.gates["MN7"][2])[1] + RULES["Gat_c"]
+    mp6_bottom = chain.bottom_top(chain.gates["MP6"][2])[0] - RULES["Gat_c"]
+    feedback = (s_column + canvas.gate_x("MP5")[0]) // 2
+    canvas.add("poly", (feedback - RULES["Gat_a"] // 2, mn7_top, feedback + RULES["Gat_a"] // 2, mp6_bottom), "qb")
+
+    # qb from MN6's drain to MN8's contact, clear above MN8's source
     q_column = driver.x["Q"][0]
-    mn8_y = driver.metal("VSS")[2] + RULES["M1_b"] + pad // 2
-    contacts["MN8"] = canvas.gate_contact("MN8", y=mn8_y, dx=q_column - beside - canvas.gate_x("MN8")[0])
+    qb_y = driver.metal("VSS")[2] + RULES["M1_b"] + pad // 2
+    contacts["MN8"] = canvas.gate_contact("MN8", y=qb_y, dx=q_column - beside - canvas.gate_x("MN8")[0])
 
     # X on one Metal1 line under the chain, from the stack's drain to MP3's gate
     x_line = chain.bottom_top(chain.gates["MP3"][2])[0] - contact_clear
@@ -164,21 +176,19 @@ def lcfff_x1(circuit):
     for index, column in enumerate(chain.x["x"]):
         canvas.m1("x", [(column, x_line), (column, chain.metal("x", index)[1] + half)])
 
-    # S from its PMOS down to its NMOS, across to the Qb inverter's gates
+    # S from its PMOS down to its NMOS, and straight across to the Qb inverter's gate line, just clear above MN8's
+    # contact, which keeps it midway between MP6's and MN7's gate ends
     _, _, keeper_s_top = keeper.metal("s", 1)
     canvas.m1("s", [(s_column, s_bottom + half), (s_column, keeper_s_top - half)])
-    s_line = x_line - RULES["M1_a"] - RULES["M1_b"]
-    mn6 = canvas.gate_x("MN6")[0]
-    s_contact = keeper.x["VSS"][0]
-    canvas.gate_contact("MN6", y=s_line, dx=s_contact - mn6, metal_pad=False)
+    s_line = qb_y + pad // 2 + RULES["M1_b"] + half
+    s_contact = canvas.gate_contact("MN6", y=s_line, metal_pad=False)[0]
     canvas.m1("s", [(s_column, s_line), (s_contact, s_line)])
 
-    # S over MN5's fingers to their far drain and, through a poly neck under X, to MP4's gate
-    _, _, n3_top = keeper.metal("n3")
-    strap = n3_top + RULES["M1_b"] + half
+    # S over the ends of MN5's gates to their far drain, and through a poly neck under X to MP4's gate
+    mn5_top = keeper.bottom_top(keeper.gates["MN5.2"][2])[1]
+    strap = mn5_top + RULES["Gat_c"] + half
     _, _, far_top = keeper.metal("s")
     canvas.m1("s", [(s_far, far_top - half), (s_far, strap), (s_column, strap)])
-    mn5_top = keeper.bottom_top(keeper.gates["MN5.2"][2])[1]
     neck_y = mn5_top + RULES["Gat_c"] + RULES["Gat_b"] + pad // 2
     mp4_left, mp4_right, mp4_width = chain.gates["MP4"]
     if not mp4_left + pad // 2 <= neck <= mp4_right - pad // 2:
@@ -204,17 +214,18 @@ def lcfff_x1(circuit):
     canvas.via1("D", contacts["MN10"][0], contacts["MN10"][1], along="square")
     canvas.m2("D", [(d_x, d_track), (contacts["MN10"][0], d_track), contacts["MN10"]])
 
-    # qb on the Metal2 track over the contact row, from MN3 over MP2 and MP6 to Qb's drains and MN7
-    qb_column = keeper.x["qb"][0]
+    # qb on the Metal2 track over the contact row, from MN3 over MP2, MP6 and MP5's drain, and down right of MN6's
+    # drain to the NMOS side, so that no qb wire runs beside the Qb inverter's gate line
+    qb_column, _, qb_top = chain.metal("qb")
+    mn6_drain, _, mn6_drain_top = qb_inverter.metal("qb")
+    drop = mn6_drain + half + RULES["M1_b"] + via_pad // 2
     canvas.via1("qb", mn3_x, contacts["MN3"][1], along="square")
-    canvas.m2("qb", [(mn3_x, contacts["MN3"][1]), (mn3_x, contact_row), (qb_column, contact_row)])
+    canvas.m2("qb", [(mn3_x, contacts["MN3"][1]), (mn3_x, contact_row), (drop, contact_row), (drop, qb_y)])
     for x in (contacts["MP2"][0], contacts["MP6"][0], qb_column):
         canvas.via1("qb", x, contact_row, along="square")
-    canvas.via1("qb", *contacts["MN7"], along="square")
-    canvas.m2("qb", [(contacts["MN7"][0], contact_row), contacts["MN7"]])
-    _, _, qb_keeper_top = keeper.metal("qb")
-    canvas.m1("qb", [(qb_column, contact_row), (qb_column, qb_keeper_top - half)])
-    canvas.m1("qb", [(qb_column, contacts["MN8"][1]), (contacts["MN8"][0], contacts["MN8"][1])])
+    canvas.via1("qb", drop, qb_y, along="square")
+    canvas.m1("qb", [(qb_column, contact_row), (qb_column, qb_top - half)])
+    canvas.m1("qb", [(mn6_drain, mn6_drain_top - half), (mn6_drain, qb_y), contacts["MN8"]])
 
     # Q joins its drains under the output PMOS
     _, _, q_low_top = driver.metal("Q")
