@@ -51,7 +51,7 @@ The generator enforces two of these conventions itself. It refuses Metal2 inside
 Cell sizes
 ----------
 
-The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check. The area ratio is the lcfff_area_vs_dfrbp figure of ``signoff run signoff/uccelldecks.toml --only lvs,goals`` on the same GDS.
+The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check. The area ratio is the lcfff_area_vs_dfrbp figure of ``signoff run signoff/uccelldecks.toml --only lvs,goals`` on the same GDS.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
 
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it two sites narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
-Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and ``signoff run signoff/uccelldecks.toml --only faults`` catches the three faults of the domains deck. The lock, routed, logic, liberty, arcs and spec checks were not part of these runs. Signoff's pending list gives each item that a whole run still fails, with its reason.
+Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. ``signoff run signoff/uccelldecks.toml --only spec`` on GDS built from the same sources met every row that it measured, the keeper and write_margin rows among them. The lock, routed, logic, liberty and arcs checks were not part of these runs. Signoff's pending list gives each item that a whole run still fails, with its reason.
 
 The pulse generator
 -------------------
@@ -97,3 +97,31 @@ NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NW
 The generator uses the section above and beside the island for NMOS. X's discharge stack MN3, MN1 and MN2 stands above the island with X's drain at the right end of the cut, next to the precharge PMOS, so that X runs on one short Metal1 line under the PMOS to the gate of MP3. MN1's second finger stands beside the island under the first. The generator joins the gate lines of two devices with the same gate net over the span they share, or, where the lines stand apart in x as those of MN1's fingers do, on a poly bar between the strips, and refuses devices on different gate nets. MN10 sits left of the island at the bottom. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
 
 The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI. On the GDS of the signoff run above, ``make domains``, which runs ``uccelldecks check domains build/gds/uccelldecks.gds --supplies VDDH,VDDL`` with kit neighbours beside each row cell in both flips, found the island inside its window and 1.800 um from the nearest VDDH NWell, which is the NW.b1 minimum, and reported no finding.
+
+Write widths of uc_lcfff_x1
+---------------------------
+
+The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0. The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 1.3 times the schematic's, as a check on the layout alone. The table gives the bench's write1_low_vddl_ps and write0_low_vddl_ps at that point from two runs of signoff 1.6c on the sources of this revision. The schematic column comes from ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40``, and the extracted column from the same command without ``--schematic``, which simulates the netlist that signoff extracts from the GDS of ``make cells``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - write
+     - schematic (ps)
+     - extracted (ps)
+     - extracted over schematic
+   * - 1
+     - 191.41
+     - 238.28
+     - 1.245
+   * - 0
+     - 208.98
+     - 271.48
+     - 1.299
+
+Both writes meet the bound. The write of a 0 meets it by less than one step of the bisection, whose 11 halvings of a 4 ns bracket leave steps of about 2 ps.
+
+S's wiring sets the write of a 0, and its coupling to qb counts twice, because qb rises as S falls. The Qb inverter's NMOS MN6 therefore stands at the top of the NMOS row under MP5, so that their gate line between the rows is short, and S runs on one Metal1 line from its drain column straight to that gate line. qb reaches the NMOS side on a Metal2 drop right of MN6's drain, so that no qb wire runs beside the gate line, and MN7 takes qb from MP6's gate on a poly line that crosses S's line once. The line that joins S's two NMOS drains passes above the ends of MN5's gates. The 1 um gates of the keepers MP4 and MP6 stand in the PMOS chain between X's drains and MP3's gate and between S's drain and MP5's gate, and so set the length of X's line and of S's line.
+
+In the netlist that ``signoff extract signoff/uccelldecks.toml`` writes for this revision, the wiring capacitors on X sum to 0.91 fF, those on S to 1.34 fF with 0.16 fF of it to qb, and those on qb to 3.37 fF. The same sums for the layout at commit bf43691 were 0.91, 1.47, 0.25 and 3.49 fF.
