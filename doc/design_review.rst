@@ -184,7 +184,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - serious
      - With ideal pulses at ss and VDDL 0.72 V the flop needs 600 to 700 ps of pulse to write a 1 at -40 C, 440 to 450 ps at 25 C and 300 to 350 ps at 125 C, so no generator within the 500 ps row serves it at -40 C, and at the other points the narrower pulse decides the VDDL.
      - Measure the flop's least pulse width as a figure and hold the narrower pulse above it with margin at every point that the VDDL sweep judges, or speed up the flop's write.
-     - Closed at the provisional VDDL. The lcfff_write bench measures the least write widths on a copy of the generator's pulse, and the project's rows write_margin and write_margin_low_vddl hold at least 1.25 at both corners and three temperatures. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380 the least margins were 1.973 and 1.489, both at slow and -40 C. The VDDL sweep judges the rows again at each candidate VDDL.
+     - Closed at the provisional VDDL. The lcfff_write bench measures the least write widths on a copy of the generator's pulse, and the project's rows write_margin and write_margin_low_vddl hold at least 1.25 at both corners and three temperatures. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380 the least margins were 1.973 and 1.489, and after the second arrangement around S ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40`` gave 2.010 and 1.532, all at slow and -40 C. The VDDL sweep judges the rows again at each candidate VDDL.
    * - P2
      - serious
      - P ends 557 to 692 ps after CLK at slow, and at slow, 125 C and 0.72 V D must hold about 850 to 900 ps after the edge. A scaled capture bench of the reviewer's passed 250 MHz and failed 280 MHz there (350 and 400 MHz at 0.81 V), against the lcfff_fmax row of at least 400 MHz and the plan's estimate of 474 MHz.
@@ -244,7 +244,7 @@ The plan's latest review read the revision that added the section on layout dens
      - serious
      - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
      - The bound is absolute, at most 330 ps for a 1 and for a 0 at ss, -40 C and 0.67 V. The 1.3 times ratio to the schematic stays as a check on the layout alone.
-     - Absolute bound met, ratio open. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380, the lcfff_write bench on the extracted 27-site cell at slow, -40 C and VDDL 0.67 V gave 238.28 ps for a 1 and 279.30 ps for a 0. ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40`` gave 191.41 and 208.98 ps, so the ratios are 1.245 and 1.336. The write of a 0 misses the ratio and stands on the pending list.
+     - Met. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380, the lcfff_write bench on the extracted 27-site cell at slow, -40 C and VDDL 0.67 V gave 238.28 ps for a 1 and 279.30 ps for a 0. ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40`` gave 191.41 and 208.98 ps, ratios of 1.245 and 1.336. A second arrangement around S (commit f66eec8) brought the write of a 0 to 271.48 ps in ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40``, a ratio of 1.299. That lies 0.19 ps inside the bound, less than the bisection's step of 1.95 ps, so the write of a 0 stands at the bound rather than clear of it.
    * - H4
      - serious
      - One tech.py imported by the generator, the decks and the cases turns a mistyped rule into a clean result everywhere. NW.b1 typed as 1.08 um would move the island 0.72 um toward the row above with every gate passing, since the kit's DRC does not fire NW.b1 on working logic.
