@@ -401,3 +401,45 @@ The keeper ratios come from the keeper bench on the same schematic copy, run as 
 The issue's study gave 136 ps for each write at MN1 2.0 um and MN4 1.5 um and 317 and 283 ps at the present 1.0 and 1.0 um. This study reproduces them within 3.1 ps, and its own figures are those of the table. Every ratio meets the rows' 1.2. The widths hold for MN1 drawn as one 2.0 um finger. In the same deck MN1 as two 1.0 um fingers (ng=2) writes a 1 in 160 ps, and as two parallel 1.0 um devices in 154 ps.
 
 A second method checked the write of a 1 at MN1 2.0 um and MN4 1.5 um once. The same deck swept the pulse width from 110 to 160 ps in 5 ps steps. Widths up to 130 ps left S at 0.47 V or lower and Q low, and every width from 135 ps wrote, which brackets the bisection's answer.
+
+Review of the dense uc_lcfff_x1
+-------------------------------
+
+One reviewer who had no part in the change read the resized schematic, the 27-site layout, the start states of lcfff_capture and the lcfff_write bench at commit a3f9380 and simulated them with ngspice-45. Every signoff command named below is signoff 1.6c on cells built by ``make cells`` at that commit. The other runs are scratch decks outside the repository. Each includes the corner's kit models and the extracted netlist that ``signoff extract signoff/uccelldecks.toml`` wrote, or the schematic as signoff's ``--schematic`` runs give it, and loads Q with 50 fF. Where a deck drives D, sg13g2_inv_1 on VDDL drives it. P comes either from uc_pgen2_x1, driven through sg13g2_inv_4 with three more flops and 10 fF on P, or as a trapezoid with the edges and peak that lcfff_write measured at the same corner and temperature. VDDH is 1.08 V at slow and 1.20 V at typ. The lcfff bench is not built, so its rows were not run, and no ff or sf point and no mismatch were simulated. Main has moved on since commit a3f9380, and the table names a later commit where one touches a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - status
+   * - L1
+     - serious
+     - At slow, 125 C and VDDL 0.72 V the least D-to-Q of the extracted cell for a falling D is 897 ps, against 733 ps on the schematic, and the lcfff_dq row allows 800 ps. For a rising D it is 787 ps. A scratch deck swept D's arrival in 50 ps steps on the trapezoid of that point (406.75 ps wide, 151 ps rise, 200 ps fall) and took the least time from D to Q (50% to 50%) among correct captures. The same sweep with uc_pgen2_x1 driving P gave 900 ps extracted and 744 ps on the schematic, each the worse of the two clock edges. MN4 grew to 1.5 um while the input inverter kept MP10 at 0.5 um and MN10 at 0.3 um, and db runs 5.0 um on Metal2 from MN10 to MN4 over its own 2.5 um of Metal1, both beside the VSS rail, with 2.05 fF of wiring, 1.37 fF of it to VSS. With db's wiring capacitors removed from the extracted netlist the figure is 775 ps, and with S's removed 855 ps. At slow, -40 C and 0.67 V db rises 716 ps after D in the extracted cell against 418 ps in the schematic before the resizing, and a 0 is written only when D crosses 50% at least 1110 ps before P does, against 660 ps on the schematic. On the cell of commit d845ed0 on main, after the second arrangement around S, the trapezoid sweep gives 890 ps.
+     - Shorten db. Place MN4 and MN5 beside the island's drain, or take db once from the island to MN4 on the shortest track, and widen the input inverter (MP10 in two fingers in the island) if the wire stays long. The lcfff bench's dq_ps of at most 800 ps at slow on the extracted cell shows it gone, and until that bench exists the same scratch sweep.
+     - Open
+   * - L2
+     - serious
+     - ``signoff run signoff/uccelldecks.toml --only spec`` fails at commit a3f9380, because nothing fails under four rows of signoff/pending (lcfff_errors, lcfff_errors_low_vddl, write_margin and write_margin_low_vddl). The dense cell meets all four at both corners and three temperatures, with least write margins of 1.973 and 1.489 at slow and -40 C, so any whole run of the merge ends in SIGNOFF FAIL rather than OPEN.
+     - Remove the four rows in the merge that meets them, which commit bf43691 on main does. The same command then lists no pending failure.
+     - Open
+   * - L3
+     - serious
+     - ``.venv/bin/pytest -q`` fails tests/test_write.py::test_least_width_against_sweep_on_schematic at commit a3f9380 (242 passed, 1 failed), so ``make test`` stops at pytest. The test needs the schematic's least widths for a 1 and for a 0 at ss, -40 C and VDDL 0.62 V to lie more than 80 ps apart. With MN1 at 2.0 um and MN4 at 1.5 um the bisection gives 302.7 and 306.6 ps.
+     - Give the sweep check two trials whose widths stand apart on purpose, for example different supplies, so that it holds for any sizing. Commit fe2bed7 on main instead runs it on a copy of the schematic with MN4 at 1.0 um. The test passing on the committed schematic shows it gone.
+     - Open
+   * - L4
+     - minor
+     - No row or test holds the parasitic bound of the architecture's section Layout density and parasitics, neither the 330 ps nor the 1.3 times the schematic. On the same trapezoid at slow, -40 C and 0.67 V a scratch bisection of 14 steps gives 277.45 ps for a 0 extracted against 213.45 ps on the schematic, a ratio of 1.300, and 238.19 against 195.79 ps for a 1 (1.217). Removing each net's wiring capacitors from the extracted netlist in turn shows that S's 1.47 fF costs the write of a 0 56.5 ps and qb's 3.49 fF 28.7 ps, and that X's 0.91 fF costs the write of a 1 48.2 ps. Set against ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40``, the extracted run gives 1.336 for a 0, but that ratio mixes the schematic generator's narrower pulse with the extracted one's and is not the layout's share alone.
+     - Add rows on write1_low_vddl_ps and write0_low_vddl_ps of at most 330 ps at slow and -40 C, and let lcfff_write run the same trapezoid on cells/uc_lcfff_x1.cdl and print the ratio for a row of at most 1.3. Take S's wiring down further. Review case H3 on main makes the 330 ps absolute and gives a ratio of 1.299 after commit f66eec8. Those rows in ``signoff run`` show it gone.
+     - Open
+   * - L5
+     - minor
+     - lcfff_write holds D for 2 ns after each trial pulse, so a write of a 1 that ends with X only partly discharged still completes after P has fallen. At slow, -40 C and 0.67 V on the extracted cell a scratch bisection of 12 steps from 100 to 1000 ps, on the bench's trial deck with a D source that switches, gives 238.2 ps for a 1 with D held, 268.5 ps with D changing to 0 as P reaches 0 V and 247.0 ps with D changing 200 ps later. MP1 then recharges X and S falls back. The bench understates the width for a 1 by 11% there. The write of a 0 moves by 1.5 ps and sets the margin at this point, so write_margin is unchanged, but with D switching the write of a 1 is only 9 ps short of it.
+     - Switch D to the opposite bit in each trial when its pulse returns to 0 V, the hold that the architecture allows, with a test that reads the D source of a trial deck. The bench then prints about 268 ps for a 1 at that point.
+     - Open
+
+The reviewer found the following sound. The dense cell passes drc, abutment, lvs, pex, lef, original and rebuilt (``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``), the three faults are caught (``--only faults``) and ``make domains`` reports no finding. In the extracted netlist X and S share 0.135 fF, D and X 0.061 fF, and the cell has 13.1 fF of wiring. lcfff_capture counts no error at both corners and three temperatures (``--only spec``), its eight flops hold their stated S and Qb 0.9 ns into a copy of the slow, -40 C run, and no Q of that run leaves its rail by more than 10% of VDDH without a transition. In a scratch deck with P pulsing and no write, Q stays on its rail at ss with VDDL 0.67 V at -40 C and 0.72 V at 125 C, and at tt with 0.80 V at -40 C and 1.15 V at 125 C. S dips at most 137 mV and X 104 mV, both at ss and 125 C with D = 1, Q = 1 and n1, n2 and n3 near 0 V. MP4 holds X within 0.1 mV of VDDH for 2 us at 125 C with D = 1 and Q = 0, at tt and ss and VDDL of 0.72, 0.80, 1.00 and 1.15 V, and MP6 holds S within 0.4 mV of VDDH with D = 0 and Q = 1. The write trials start with n1, n2 and n3 at or near 0 V, the worst state for charge sharing. lcfff_write agrees with lcfff_capture at slow and -40 C. The capture counts no error at 0.64 V and 24 at 0.63 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.63,0.64,0.65``), where a scratch run of the bench's own bisection on its two nominal trials gives margins of 1.13 and 1.00. At 0.62 V and below the bench exits 1 because a low-VDDL trial does not write within 4000 ps (``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40 --at vddl=0.50,0.54,0.58,0.62,0.66``). A scratch sweep of the width in 1 to 2 ps steps, judged 6 ns after the pulse, first wrote a 0 at 276 ps and a 1 at 238 ps, against 277.45 and 238.19 ps from the bisection judged at 2 ns. At 1.25 times the least width for a 0, Q reaches 50% 141 ps later than with the full pulse, so the criterion hides no slow write beyond the case L5 names.
