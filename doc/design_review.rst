@@ -448,3 +448,27 @@ One reviewer who had no part in the change read the resized schematic, the 27-si
      - Open
 
 The reviewer found the following sound. The dense cell passes drc, abutment, lvs, pex, lef, original and rebuilt (``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``), the three faults are caught (``--only faults``) and ``make domains`` reports no finding. In the extracted netlist X and S share 0.135 fF, D and X 0.061 fF, and the cell has 13.1 fF of wiring. lcfff_capture counts no error at both corners and three temperatures (``--only spec``), its eight flops hold their stated S and Qb 0.9 ns into a copy of the slow, -40 C run, and no Q of that run leaves its rail by more than 10% of VDDH without a transition. In a scratch deck with P pulsing and no write, Q stays on its rail at ss with VDDL 0.67 V at -40 C and 0.72 V at 125 C, and at tt with 0.80 V at -40 C and 1.15 V at 125 C. S dips at most 137 mV and X 104 mV, both at ss and 125 C with D = 1, Q = 1 and n1, n2 and n3 near 0 V. MP4 holds X within 0.1 mV of VDDH for 2 us at 125 C with D = 1 and Q = 0, at tt and ss and VDDL of 0.72, 0.80, 1.00 and 1.15 V, and MP6 holds S within 0.4 mV of VDDH with D = 0 and Q = 1. The write trials start with n1, n2 and n3 at or near 0 V, the worst state for charge sharing. lcfff_write agrees with lcfff_capture at slow and -40 C. The capture counts no error at 0.64 V and 24 at 0.63 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.63,0.64,0.65``), where a scratch run of the bench's own bisection on its two nominal trials gives margins of 1.13 and 1.00. At 0.62 V and below the bench exits 1 because a low-VDDL trial does not write within 4000 ps (``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40 --at vddl=0.50,0.54,0.58,0.62,0.66``). A scratch sweep of the width in 1 to 2 ps steps, judged 6 ns after the pulse, first wrote a 0 at 276 ps and a 1 at 238 ps, against 277.45 and 238.19 ps from the bisection judged at 2 ns. At 1.25 times the least width for a 0, Q reaches 50% 141 ps later than with the full pulse, so the criterion hides no slow write beyond the case L5 names.
+
+Trial of a dense pulse generator
+--------------------------------
+
+A dense uc_pgen2_x1 was tried and not adopted, because its extracted pulse misses the height row and the write margin at slow. The library keeps the 28-site generator, which meets every pulse row. The trial's figures come from signoff 1.6c and ngspice-45 on the trial's own sources, which are not part of the library.
+
+The trial first resized the schematic for a pulse set by devices. The middle inverters MP2, MN2, MP3 and MN3 took 0.18 um channels, the chain and XNOR devices single fingers of up to 1.12 um PMOS and 0.96 um NMOS, and MP8 2.24 um in two fingers. On the schematic, with the resized flop, four flops and 10 fF on P, ``signoff sim CONFIG pgen2 --schematic`` gave pulses of 178 to 199 ps at typ and 276 to 293 ps at slow over -40, 25 and 125 C, with peaks of at least 96.1%. The same sizing was then drawn in 16 sites, with the XNOR in two halves so that clkb, slow and clkdb run only between neighbours, and passed drc, abutment, lvs, pex, lef, original, rebuilt and faults. Its area was 29.03 um2 against 50.80 um2.
+
+Extracted, its pulses were narrower than the schematic's, 224 to 243 ps at slow, and its peaks fell to 80.9 to 87.6% at the six points of ``signoff run signoff/uccelldecks.toml --only spec``. The write_margin row fell to 0.96 and write_margin_low_vddl to 0.67 and 1.06 at slow and -40 and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - cause
+     - evidence from scratch runs on the trial's netlists
+   * - The schematic devices take the kit model's default pre_layout=1, which adds an allowance for overlap capacitance that the extracted devices, at pre_layout=0, replace by drawn wiring. The schematic study therefore overstated both the width and the height.
+     - With pre_layout=0 on the generator's schematic devices alone, the pulses at slow and -40 C were 201.9 and 203.3 ps with a peak of 85.2%.
+   * - The peak depends most on the wiring of y, which in the split XNOR runs on a long Metal2 track.
+     - With the wiring of y and P removed, the peak reached only 91.6 and 90.9%.
+   * - The write of uc_lcfff_x1 at slow, -40 C and VDDL 0.67 V needs about 270 ps, so write_margin_low_vddl of 1.25 needs a narrower pulse of about 340 ps there.
+     - The lcfff_write bench on the library's cells at that point.
+
+The next sizing takes longer channels in the middle inverters and is judged on the extracted cell and on the schematic with pre_layout=0. An edit of the trial's extracted netlist with those channels at 0.24 um gave 278 and 290 ps at 93.4% at slow and -40 C, which is still short of the write margin. The pulse must be about 340 ps wide at slow and -40 C and end early enough at slow and 125 C for the limit of finding H2, so the width should come from the delay chain while the XNOR and driver stay strong. Until then the generator keeps its 28 sites against the 18 of the architecture, and findings P2, P6 and P8 stay open.
