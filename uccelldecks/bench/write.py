@@ -12,7 +12,13 @@ SETTLE_PS = 2000.0
 LOW_VDDL = 0.05
 EDGE = (0.1, 0.9)
 RAIL = 0.1
+DATA_EDGE_PS = 50.0
 GENERATOR_VECTORS = ["v(p)", "v(plow)"]
+CELL = "uc_lcfff_x1"
+PINS = ["Q", "D", "P", "VDD", "VDDL", "VSS"]
+SCHEMATIC = Path("cells/uc_lcfff_x1.cdl")
+SCHEMATIC_CELL = "uc_lcfff_x1_schematic"
+LEVELS = {"vddl": "{vddl}", "vddllow": f"{{vddl-{LOW_VDDL}}}"}
 
 GENERATOR = """lcfff_write pulses of uc_pgen2_x1 with four uc_lcfff_x1 on P
 .include {header}
@@ -79,6 +85,7 @@ class Trial:
     bit: int
     supply: str
     pulse: Pulse
+    cell: str = CELL
 
 
 def interpolate(times, volts, index, level):
@@ -165,7 +172,7 @@ def trapezoid(pulse, width, start, vdd):
     return [(start, 0.0), (middle, apex), (middle + down * apex / pulse.peak, 0.0)]
 
 
-def trial_deck(header, netlist, trials, widths, vdd):
+def trial_deck(header, netlists, trials, widths, vdd):
     if len(widths) != len(trials):
         raise BenchError(f"{len(widths)} widths for {len(trials)} write trials")
     shapes = [trapezoid(trial.pulse, width, START_PS, vdd) for trial, width in zip(trials, widths)]
@@ -175,21 +182,27 @@ def trial_deck(header, netlist, trials, widths, vdd):
     lines = [
         "lcfff_write writes of uc_lcfff_x1 on trapezoid pulses",
         f".include {header}",
-        f".include {netlist}",
+        *(f".include {netlist}" for netlist in netlists),
         "",
         "vvdd vdd 0 {vdd}",
         "vvddl vddl 0 {vddl}",
-        f"vvddllow vddllow 0 {{vddl - {LOW_VDDL}}}",
+        f"vvddllow vddllow 0 {LEVELS['vddllow']}",
     ]
     for index, (trial, shape) in enumerate(zip(trials, shapes)):
         corners = " ".join(f"{time:.3f}p {volts:.6f}" for time, volts in shape)
-        data = trial.supply if trial.bit else "0"
+
+        # D holds its bit until the pulse is back at 0 V and then turns to the opposite bit, as the next bit
+        # may at the earliest, so that a write left unfinished when P falls shows as no write.
+        ended = shape[-1][0]
+        held, turned = ("0", LEVELS[trial.supply]) if trial.bit else (LEVELS[trial.supply], "0")
         stored = ("0", "{vdd}") if trial.bit else ("{vdd}", "0")
         lines += [
             "",
-            f"* {trial.name}, from the opposite stored state",
+            f"* {trial.name} on {trial.cell}, from the opposite stored state",
             f"vp{index} p{index} 0 pwl(0 0 {corners})",
-            f"xtrial{index} q{index} {data} p{index} vdd {trial.supply} 0 uc_lcfff_x1",
+            f"vd{index} din{index} 0 pwl(0 {held} {ended:.3f}p {held} {ended + DATA_EDGE_PS:.3f}p {turned})",
+            f"xd{index} d{index} din{index} {trial.supply} 0 sg13g2_inv_1",
+            f"xtrial{index} q{index} d{index} p{index} vdd {trial.supply} 0 {trial.cell}",
             f"cq{index} q{index} 0 50f",
             f".ic v(xtrial{index}.s)={stored[0]} v(xtrial{index}.qb)={stored[1]} v(xtrial{index}.x)={{vdd}}",
         ]
@@ -199,6 +212,44 @@ def trial_deck(header, netlist, trials, widths, vdd):
         lines.append(f".meas tran end{index} find v(q{index}) at={stop:.3f}p")
     lines += ["", ".end", ""]
     return "\n".join(lines)
+
+
+def schematic_netlist(path, name):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read the schematic {path}: {error}") from error
+
+    # continuation lines join the line above
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    # one subcircuit of MOS devices, which the kit's models take as subcircuits
+    pins = None
+    devices = []
+    ended = False
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and pins is None and words[1:2] == [CELL]:
+            if [pin.upper() for pin in words[2:]] != PINS:
+                raise BenchError(f"{path}:{number}: {CELL} has pins {' '.join(words[2:])}, not {' '.join(PINS)}")
+            pins = words[2:]
+        elif keyword == ".ends" and pins is not None and not ended:
+            ended = True
+        elif keyword.startswith("m") and pins is not None and not ended and len(words) >= 6:
+            devices.append("X" + " ".join(words))
+        else:
+            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
+    if pins is None or not ended or not devices:
+        raise BenchError(f"{path} holds no complete subcircuit {CELL} with devices")
+    return "\n".join([f".subckt {name} {' '.join(pins)}", *devices, f".ends {name}", ""])
 
 
 def judge(trial, start, end, vdd):
@@ -266,10 +317,10 @@ def read_waveform(path, vectors):
 
 
 class Writes:
-    def __init__(self, directory, header, netlist, vdd, trials, program="ngspice"):
+    def __init__(self, directory, header, netlists, vdd, trials, program="ngspice"):
         self.directory = Path(directory)
         self.header = header
-        self.netlist = netlist
+        self.netlists = netlists
         self.vdd = vdd
         self.trials = trials
         self.program = program
@@ -278,7 +329,7 @@ class Writes:
     def __call__(self, widths):
         self.runs += 1
         deck = self.directory / f"write{self.runs:02d}.sp"
-        deck.write_text(trial_deck(self.header, self.netlist, self.trials, widths, self.vdd))
+        deck.write_text(trial_deck(self.header, self.netlists, self.trials, widths, self.vdd))
         names = [f"{kind}{index}" for index in range(len(self.trials)) for kind in ("start", "end")]
         values = measures(simulate(deck, self.program), names)
         return [judge(trial, values[f"start{index}"], values[f"end{index}"], self.vdd)
@@ -317,6 +368,12 @@ def margin(pulse_width, write1, write0):
     return pulse_width / max(write1, write0)
 
 
+def ratio(extracted, schematic):
+    if extracted <= 0 or schematic <= 0:
+        raise BenchError(f"a least width of {min(extracted, schematic)} ps")
+    return extracted / schematic
+
+
 def settings(environment):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not environment.get(name)]
@@ -329,7 +386,10 @@ def settings(environment):
     return Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd
 
 
-def measure(directory, header, netlist, vdd, program="ngspice"):
+def measure(directory, header, netlist, vdd, program="ngspice", schematic=SCHEMATIC):
+    reference = directory / "schematic.spice"
+    reference.write_text(schematic_netlist(schematic, SCHEMATIC_CELL))
+
     waveform = directory / "pulses.txt"
     deck = directory / "pulses.sp"
     deck.write_text(GENERATOR.format(header=header, netlist=netlist, low=LOW_VDDL, waveform=waveform.name,
@@ -338,13 +398,16 @@ def measure(directory, header, netlist, vdd, program="ngspice"):
     times, columns = read_waveform(waveform, GENERATOR_VECTORS)
     nominal, low = (narrower(pulses(times, volts, vdd)) for volts in columns)
 
+    # The schematic takes the extracted generator's pulse, so that the ratio is the layout's share alone.
     trials = [
         Trial("write1", 1, "vddl", nominal),
         Trial("write0", 0, "vddl", nominal),
         Trial("write1_low_vddl", 1, "vddllow", low),
         Trial("write0_low_vddl", 0, "vddllow", low),
+        Trial("write1_low_vddl_schematic", 1, "vddllow", low, SCHEMATIC_CELL),
+        Trial("write0_low_vddl_schematic", 0, "vddllow", low, SCHEMATIC_CELL),
     ]
-    writes = Writes(directory, header, netlist, vdd, trials, program)
+    writes = Writes(directory, header, [netlist, reference.resolve()], vdd, trials, program)
     widths = least_widths(writes, [trial.name for trial in trials], [0.0] * len(trials),
                           [LONGEST_PS] * len(trials), STEPS)
     least = dict(zip((trial.name for trial in trials), widths))
@@ -358,6 +421,10 @@ def measure(directory, header, netlist, vdd, program="ngspice"):
         figures[f"write1{suffix}_ps"] = least[f"write1{suffix}"]
         figures[f"write0{suffix}_ps"] = least[f"write0{suffix}"]
         figures[f"write_margin{suffix}"] = margin(pulse.width, least[f"write1{suffix}"], least[f"write0{suffix}"])
+    for bit in (1, 0):
+        figures[f"write{bit}_schematic_low_vddl_ps"] = least[f"write{bit}_low_vddl_schematic"]
+        figures[f"write{bit}_ratio_low_vddl"] = ratio(least[f"write{bit}_low_vddl"],
+                                                      least[f"write{bit}_low_vddl_schematic"])
     return figures
 
 
