@@ -440,12 +440,12 @@ One reviewer who had no part in the change read the resized schematic, the 27-si
      - minor
      - No row or test holds the parasitic bound of the architecture's section Layout density and parasitics, neither the 330 ps nor the 1.3 times the schematic. On the same trapezoid at slow, -40 C and 0.67 V a scratch bisection of 14 steps gives 277.45 ps for a 0 extracted against 213.45 ps on the schematic, a ratio of 1.300, and 238.19 against 195.79 ps for a 1 (1.217). Removing each net's wiring capacitors from the extracted netlist in turn shows that S's 1.47 fF costs the write of a 0 56.5 ps and qb's 3.49 fF 28.7 ps, and that X's 0.91 fF costs the write of a 1 48.2 ps. Set against ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40``, the extracted run gives 1.336 for a 0, but that ratio mixes the schematic generator's narrower pulse with the extracted one's and is not the layout's share alone.
      - Add rows on write1_low_vddl_ps and write0_low_vddl_ps of at most 330 ps at slow and -40 C, and let lcfff_write run the same trapezoid on cells/uc_lcfff_x1.cdl and print the ratio for a row of at most 1.3. Take S's wiring down further. Review case H3 on main makes the 330 ps absolute and gives a ratio of 1.299 after commit f66eec8. Those rows in ``signoff run`` show it gone.
-     - Open
+     - Closed. signoff/uccelldecks.toml holds write1_low_vddl and write0_low_vddl to at most 330 ps and their ratios to the schematic on the same pulse, which lcfff_write now prints, to at most 1.3, at slow and -40 C. ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40`` (signoff 1.6c) at commit faf5678 gave 228.52 and 263.67 ps and ratios of 1.219 and 1.262.
    * - L5
      - minor
      - lcfff_write holds D for 2 ns after each trial pulse, so a write of a 1 that ends with X only partly discharged still completes after P has fallen. At slow, -40 C and 0.67 V on the extracted cell a scratch bisection of 12 steps from 100 to 1000 ps, on the bench's trial deck with a D source that switches, gives 238.2 ps for a 1 with D held, 268.5 ps with D changing to 0 as P reaches 0 V and 247.0 ps with D changing 200 ps later. MP1 then recharges X and S falls back. The bench understates the width for a 1 by 11% there. The write of a 0 moves by 1.5 ps and sets the margin at this point, so write_margin is unchanged, but with D switching the write of a 1 is only 9 ps short of it.
      - Switch D to the opposite bit in each trial when its pulse returns to 0 V, the hold that the architecture allows, with a test that reads the D source of a trial deck. The bench then prints about 268 ps for a 1 at that point.
-     - Open
+     - Partly closed. Each trial's D now comes from an sg13g2_inv_1 on the trial's VDDL whose input switches to the opposite bit when the pulse reaches 0 V, and a test reads that source. Through the inverter, D at the cell's pin crosses half of VDDL 353 ps after P reaches 0 V, so the bench still credits the write with that time. With D switched at the pin the write of a 1 at slow, -40 C and 0.67 V took 260 to 270 ps in a scratch sweep, against 228.52 ps from the bench. It stands on the pending list.
 
 The reviewer found the following sound. The dense cell passes drc, abutment, lvs, pex, lef, original and rebuilt (``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt``), the three faults are caught (``--only faults``) and ``make domains`` reports no finding. In the extracted netlist X and S share 0.135 fF, D and X 0.061 fF, and the cell has 13.1 fF of wiring. lcfff_capture counts no error at both corners and three temperatures (``--only spec``), its eight flops hold their stated S and Qb 0.9 ns into a copy of the slow, -40 C run, and no Q of that run leaves its rail by more than 10% of VDDH without a transition. In a scratch deck with P pulsing and no write, Q stays on its rail at ss with VDDL 0.67 V at -40 C and 0.72 V at 125 C, and at tt with 0.80 V at -40 C and 1.15 V at 125 C. S dips at most 137 mV and X 104 mV, both at ss and 125 C with D = 1, Q = 1 and n1, n2 and n3 near 0 V. MP4 holds X within 0.1 mV of VDDH for 2 us at 125 C with D = 1 and Q = 0, at tt and ss and VDDL of 0.72, 0.80, 1.00 and 1.15 V, and MP6 holds S within 0.4 mV of VDDH with D = 0 and Q = 1. The write trials start with n1, n2 and n3 at or near 0 V, the worst state for charge sharing. lcfff_write agrees with lcfff_capture at slow and -40 C. The capture counts no error at 0.64 V and 24 at 0.63 V (``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.63,0.64,0.65``), where a scratch run of the bench's own bisection on its two nominal trials gives margins of 1.13 and 1.00. At 0.62 V and below the bench exits 1 because a low-VDDL trial does not write within 4000 ps (``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40 --at vddl=0.50,0.54,0.58,0.62,0.66``). A scratch sweep of the width in 1 to 2 ps steps, judged 6 ns after the pulse, first wrote a 0 at 276 ps and a 1 at 238 ps, against 277.45 and 238.19 ps from the bisection judged at 2 ns. At 1.25 times the least width for a 0, Q reaches 50% 141 ps later than with the full pulse, so the criterion hides no slow write beyond the case L5 names.
 
