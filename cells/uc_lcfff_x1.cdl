@@ -1,7 +1,7 @@
 .SUBCKT uc_lcfff_x1 Q D P VDD VDDL VSS
 *.PININFO D:I P:I Q:O VDD:B VDDL:B VSS:B
 * input inverter in the VDDL island
-MP10 db D VDDL VDDL sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP10 db D VDDL VDDL sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
 MN10 db D VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * precharge of X, MP1 being the one VDDL-gated VDDH PMOS
 MP1 x D VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1

@@ -4,7 +4,7 @@ from uccelldecks.layout.canvas import Canvas, LayoutError
 from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_BOTTOM, NWELL_OVERHANG, PSD_BAND,
                               RAIL_HALF, ROW_HEIGHT, RULES, TAP_PSD_HALF, VDDL_RAIL)
 
-SITES = 27
+SITES = 28
 ISLAND_PMOS_TOP = 1200
 VDDL_STACK_OFFSET = 300
 VDDL_STRETCH = 260
@@ -26,22 +26,22 @@ def lcfff_x1(circuit):
     pmos_ceiling = PSD_BAND[1] - RULES["pSD_i"]
     rail_clear = RAIL_HALF + RULES["M1_b"] + pad // 2
 
-    # Metal2 tracks over the NMOS, the lower one's vias clear of the keep-out at the bottom edge
+    # a Metal2 track over the NMOS, its vias clear of the keep-out at the bottom edge
     low_track = METAL2_KEEPOUT + via_pad // 2
-    p_track = low_track + via_pad + RULES["Mn_b"]
 
     # the gate contacts above the strips take a Via1 whose Metal2 keeps the keep-out at the top edge
     contact_row = ROW_HEIGHT - METAL2_KEEPOUT - via_pad // 2
     # a one-contact column under the contact row keeps M1_b to the contact pads
     low_top = contact_row - pad // 2 - RULES["M1_b"] - RULES["M1_c1"] + RULES["Cnt_c"]
 
-    # the input NMOS at the left edge, and the island as near it as the VDDH NWell left of its notch stays NW_a wide
-    inverter = canvas.strip("n", RULES["Act_b"], nmos_floor, ["VSS", "MN10", "db"])
+    # the island as near the left edge as the VDDH NWell left of its notch stays NW_a wide
     x0 = max(ISLAND_EDGE, RULES["NW_b1"] + RULES["NW_a"] - NWELL_OVERHANG)
     low, high = ISLAND_WINDOW
     tap_width = RULES["Cnt_a"] + 2 * RULES["Cnt_c"]
     tap = x0 + RULES["NW_e"] + tap_width // 2
-    island_pmos = canvas.strip("pl", tap + tap_width // 2 + RULES["Act_b"], ISLAND_PMOS_TOP, ["VDDL", "MP10", "db"])
+    # the input PMOS in two fingers that share the drain, their sources at the island's ends
+    island_items = ["VDDL", "MP10.1", "db", "MP10.2", "VDDL"]
+    island_pmos = canvas.strip("pl", tap + tap_width // 2 + RULES["Act_b"], ISLAND_PMOS_TOP, island_items)
     x1 = island_pmos.right + RULES["NW_c"]
     canvas.frame(island=(x0, x1))
     tap_y = (low + high) // 2
@@ -55,6 +55,13 @@ def lcfff_x1(circuit):
     canvas.m1("VDDL", [(source, tap_y), (stack, tap_y), (stack, rail)])
     canvas.via1("VDDL", stack, rail, along="square")
     canvas.via2("VDDL", stack, rail)
+
+    # the far source joins on a strap under the strip, which keeps M1_e to the VSS rail
+    strap_y = RAIL_HALF + RULES["M1_e"] + half
+    far_source, far_bottom, _ = island_pmos.metal("VDDL", 1)
+    _, near_bottom, _ = island_pmos.metal("VDDL")
+    canvas.m1("VDDL", [(source, near_bottom + half), (source, strap_y), (far_source, strap_y),
+                       (far_source, far_bottom + half)])
 
     # the Metal2 between the two vias connects nothing else and is stretched to meet Mn_d
     canvas.add("m2", (stack - via_pad // 2, rail - VDDL_STRETCH, stack + via_pad // 2, rail + VDDL_STRETCH), "VDDL")
@@ -77,7 +84,7 @@ def lcfff_x1(circuit):
     # the stack's VSS drops to the rail between the island's Metal1 and the finger beside it
     ground, ground_bottom, _ = upper.metal("VSS")
     drain, _ = island_pmos.column("db")
-    drop = drain + RULES["Cnt_a"] // 2 + RULES["M1_b"] + half
+    drop = far_source + RULES["Cnt_a"] // 2 + RULES["M1_b"] + half
     canvas.m1("VSS", [(ground, ground_bottom + half), (ground, gap), (drop, gap), (drop, 0)])
 
     # the precharge, keeper and storage PMOS, low enough for their gate contacts above them
@@ -113,34 +120,47 @@ def lcfff_x1(circuit):
         raise LayoutError(f"MN8 does not stand under MP7 inside the cell ({driver_left} nm)")
     driver = canvas.strip("n", driver_left, nmos_floor, ["VSS", "MN8", "Q"])
 
-    # MN4's fingers left of them, a contact pad for MN5 between
+    # MN4's fingers left of them, a contact pad for MN5 between, and the input NMOS sharing MN4's source, so that db
+    # runs from the island to the drain beside MN4's gates
     s_far = keeper.x["s"][0]
     # MN5's contact pad stands half a pad further left, so that P rises away from S's far drain
     p_pad = s_far - beside - pad // 2
-    mn4_items = ["VSS", "MN4.1", "n3", "MN4.2", "VSS"]
+    mn4_items = ["db", "MN10", "VSS", "MN4.1", "n3", "MN4.2", "VSS"]
     trial = canvas.strip("n", 0, nmos_floor, mn4_items, draw=False, fingers={"MN4": 2})
     mn4 = canvas.strip("n", p_pad - beside - trial.x["VSS"][1], nmos_floor, mn4_items, fingers={"MN4": 2})
+    if mn4.x["db"][0] - RULES["Cnt_a"] // 2 - RULES["Cnt_c"] < lower.right + RULES["Act_b"]:
+        raise LayoutError(f"the input NMOS at {mn4.x['db'][0]} comes near MN1's second finger")
     canvas.tie(*[strip for strip in canvas.strips if strip is not upper])
 
     # gates
     canvas.join_gates("MP5", "MN6")
     canvas.join_gates("MP7", "MN8")
-    contacts = {"MN10": canvas.gate_contact("MN10"), "MN1.1": canvas.gate_contact("MN1.1", y=contact_row)}
+    contacts = {"MN1.1": canvas.gate_contact("MN1.1", y=contact_row)}
 
-    # MN3 takes qb left of the stack, its poly passing under the VSS column, and D rises left of it to MP10
+    # MN3 takes qb left of the stack, its poly passing under the VSS column, and D rises left of it to MP10's
+    # fingers, which join on a poly bar over the island's strip. D's pad keeps Gat_b to MN3's pad beside it.
     mn3_x = upper.x["VSS"][0] - beside
-    d_x = mn3_x - RULES["Mn_b"] - RULES["Mn_a"] // 2 - via_pad // 2
-    mp10 = canvas.gate_x("MP10")[0]
-    d_y = ISLAND_PMOS_TOP + contact_clear
-    contacts["MP10"] = canvas.gate_contact("MP10", y=d_y, dx=d_x - mp10, bend=d_y - pad // 2 + RULES["Gat_a"] // 2)
+    d_x = mn3_x - pad - RULES["Gat_b"]
+    mp10 = canvas.gate_x("MP10.1")[0]
+    # D's pad keeps M1_b to the Metal1 of the drain column under it
+    d_y = max(ISLAND_PMOS_TOP + contact_clear, island_pmos.metal("db")[2] + RULES["M1_b"] + pad // 2)
+    d_bar = d_y - pad // 2 + RULES["Gat_a"] // 2
+    contacts["MP10"] = canvas.gate_contact("MP10.1", y=d_y, dx=d_x - mp10, bend=d_bar)
+    left, _, _ = island_pmos.gates["MP10.1"]
+    _, right_edge, _ = island_pmos.gates["MP10.2"]
+    canvas.add("poly", (left, d_bar - RULES["Gat_a"] // 2, right_edge, d_bar + RULES["Gat_a"] // 2), "D")
     mn3_y = contacts["MP10"][1] + pad + RULES["Gat_b"]
     bar = above_island - RULES["Gat_d"] - RULES["Gat_a"] // 2
     contacts["MN3"] = canvas.gate_contact("MN3", y=mn3_y, dx=mn3_x - canvas.gate_x("MN3")[0], bend=bar)
 
-    # MN2 takes P below the stack, its poly passing under X's drain to the well edge
-    p_x = right + RULES["Gat_d"] + pad // 2
+    # MN2 takes P below the stack, its poly passing under X's drain to a pad just under X's line, which leaves the
+    # NMOS row beside the island to db
+    x_line = chain.bottom_top(chain.gates["MP3"][2])[0] - contact_clear
+    x_drain, _ = upper.column("x")
+    p_x = x_drain + half + RULES["M1_b"] + pad // 2
+    p_y = x_line - half - RULES["M1_b"] - pad // 2
     mn2 = canvas.gate_x("MN2")[0]
-    contacts["MN2"] = canvas.gate_contact("MN2", y=p_track + via_pad, dx=p_x - mn2, bend=gap)
+    contacts["MN2"] = canvas.gate_contact("MN2", y=p_y, dx=p_x - mn2, bend=gap)
 
     # precharge and feedback gates above the chain, clear of the VDD columns that rise to the rail, MP1's left of
     # X's drain column so that no D pad stands over X
@@ -164,8 +184,6 @@ def lcfff_x1(circuit):
     contacts["MN8"] = canvas.gate_contact("MN8", y=qb_y, dx=q_column - beside - canvas.gate_x("MN8")[0])
 
     # X on one Metal1 line under the chain, from the stack's drain to MP3's gate
-    x_line = chain.bottom_top(chain.gates["MP3"][2])[0] - contact_clear
-    x_drain, _ = upper.column("x")
     mp3 = canvas.gate_x("MP3")[0]
     # MP4's poly neck comes down over S's far drain, its pad clear of MN5's via beside it, and MP3's contact stands
     # as far from S's column as the neck lets it
@@ -198,21 +216,31 @@ def lcfff_x1(circuit):
                         narrow=True)
     canvas.m1("s", [(s_far, strap), (s_far, neck_y)])
 
-    # MN4's fingers leave on a poly bar to the left, MN5's to the left of S's far drain
+    # MN5's fingers leave on a poly bar to the left of S's far drain
     bar_y = nmos_floor - RULES["Gat_d"] - RULES["Gat_a"] // 2
-    for strip, first, second, device, net, x in ((mn4, "MN4.1", "MN4.2", "MN4.1", "db", mn4.x["VSS"][0] - beside),
-                                                  (keeper, "MN5.2", "MN5.1", "MN5.2", "P", p_pad)):
-        left, _, _ = strip.gates[first]
-        _, right_edge, _ = strip.gates[second]
-        canvas.add("poly", (left, bar_y - RULES["Gat_a"] // 2, right_edge, bar_y + RULES["Gat_a"] // 2), net)
-        contacts[device] = canvas.gate_contact(device, y=rail_clear, dx=x - canvas.gate_x(device)[0], bend=bar_y)
+    left, _, _ = keeper.gates["MN5.2"]
+    _, right_edge, _ = keeper.gates["MN5.1"]
+    canvas.add("poly", (left, bar_y - RULES["Gat_a"] // 2, right_edge, bar_y + RULES["Gat_a"] // 2), "P")
+    contacts["MN5.2"] = canvas.gate_contact("MN5.2", y=rail_clear, dx=p_pad - canvas.gate_x("MN5.2")[0], bend=bar_y)
 
-    # D along the contact row from MN1 to MP1, and down to the input inverter
+    # D reaches the input NMOS on a poly bar under the strips from MN1's second finger
+    left, _, _ = lower.gates["MN1.2"]
+    _, right_edge, _ = mn4.gates["MN10"]
+    canvas.add("poly", (left, bar_y - RULES["Gat_a"] // 2, right_edge, bar_y + RULES["Gat_a"] // 2), "D")
+
+    # MN4's fingers join on a poly bar over the strip, which leaves to a pad over the input NMOS's drain, clear of
+    # its gate
+    mn4_top = mn4.bottom_top(mn4.gates["MN4.1"][2])[1]
+    db_bar = mn4_top + RULES["Gat_d"] + RULES["Gat_a"] // 2
+    db_x = mn4.gates["MN10"][0] - RULES["Gat_b"] - pad // 2
+    db_y = mn4.top("db") + RULES["Cnt_e"] + RULES["Cnt_a"] // 2
+    contacts["MN4.1"] = canvas.gate_contact("MN4.1", y=db_y, dx=db_x - canvas.gate_x("MN4.1")[0], bend=db_bar)
+    left, _, _ = mn4.gates["MN4.1"]
+    _, right_edge, _ = mn4.gates["MN4.2"]
+    canvas.add("poly", (left, db_bar - RULES["Gat_a"] // 2, right_edge, db_bar + RULES["Gat_a"] // 2), "db")
+
+    # D along the contact row from MN1 to MP1, and down to the island PMOS
     canvas.m1("D", [(d_x, contacts["MP10"][1]), (d_x, contact_row), (contacts["MP1"][0], contact_row)])
-    d_track = rail + VDDL_STRETCH + RULES["Mn_b"] + RULES["Mn_a"] // 2
-    canvas.via1("D", d_x, d_track, along="square")
-    canvas.via1("D", contacts["MN10"][0], contacts["MN10"][1], along="square")
-    canvas.m2("D", [(d_x, d_track), (contacts["MN10"][0], d_track), contacts["MN10"]])
 
     # qb on the Metal2 track over the contact row, from MN3 over MP2, MP6 and MP5's drain, and down right of MN6's
     # drain to the NMOS side, so that no qb wire runs beside the Qb inverter's gate line
@@ -232,29 +260,34 @@ def lcfff_x1(circuit):
     _, q_high_bottom, _ = output.metal("Q")
     canvas.m1("Q", [(q_column, q_low_top - half), (q_column, q_high_bottom + half)])
 
-    # P on a Metal2 track under X and S, from MN2 to MN5's pad
-    canvas.via1("P", *contacts["MN2"], along="square")
-    canvas.via1("P", p_pad, p_track, along="square")
-    canvas.m2("P", [contacts["MN2"], (contacts["MN2"][0], p_track), (p_pad, p_track)])
-    canvas.m1("P", [contacts["MN5.2"], (p_pad, p_track)])
-
     # n3 from MN4's fingers to MN5's on the lower track
     for x in (mn4.x["n3"][0], keeper.x["n3"][0]):
         canvas.via1("n3", x, low_track, along="square")
     canvas.m2("n3", [(mn4.x["n3"][0], low_track), (keeper.x["n3"][0], low_track)])
 
-    # db from the island to the input NMOS on Metal1 and to MN4's pad on Metal2
-    _, db_low, _ = island_pmos.metal("db")
-    mn10_db, _, _ = inverter.metal("db")
-    canvas.m1("db", [(drain, db_low + half), (drain, rail_clear), (mn10_db, rail_clear)])
-    canvas.via1("db", mn10_db, low_track, along="square")
-    canvas.via1("db", contacts["MN4.1"][0], low_track, along="square")
-    canvas.m2("db", [(mn10_db, low_track), (contacts["MN4.1"][0], low_track)])
+    # db from the island's drain on one Metal2 track to MN4's pad, which the input NMOS's drain rises to. The via on
+    # the island's drain takes a pad of M1_d's area between D's pad above it and the VDDL strap below.
+    db_track = d_y - pad - RULES["M1_b"]
+    if db_track - pad // 2 < strap_y + half + RULES["M1_b"]:
+        raise LayoutError(f"db's via at {db_track} comes near the VDDL strap under the island")
+    canvas.add("m1", (drain - pad // 2, db_track - pad // 2, drain + pad // 2, db_track + pad // 2), "db")
+    canvas.via1("db", drain, db_track, along="square")
+    canvas.via1("db", db_x, db_track, along="square")
+    canvas.m2("db", [(drain, db_track), (db_x, db_track)])
+    mn10_db, _, mn10_db_top = mn4.metal("db")
+    canvas.m1("db", [(mn10_db, mn10_db_top - half), (mn10_db, max(db_y, db_track))])
+
+    # P drops from MN2's pad to a Metal2 track just clear above db's, away from X's line, and runs over MN4 to MN5's pad
+    p_track = db_track + via_pad // 2 + RULES["Mn_b"] + RULES["Mn_a"] // 2
+    canvas.via1("P", *contacts["MN2"], along="square")
+    canvas.via1("P", p_pad, p_track, along="square")
+    canvas.m2("P", [contacts["MN2"], (contacts["MN2"][0], p_track), (p_pad, p_track)])
+    canvas.m1("P", [contacts["MN5.2"], (p_pad, p_track)])
 
     # pins
-    for device, net in (("MN10", "D"), ("MN2", "P")):
-        x, y = contacts[device]
-        canvas.pin(net, (x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
+    x, y = contacts["MN2"]
+    canvas.pin("P", (x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
+    canvas.pin("D", (d_x - half, contacts["MP10"][1], d_x + half, contact_row))
     contact = RULES["Cnt_a"]
     _, low_q, high_q = driver.metal("Q")
     canvas.pin("Q", (q_column - contact // 2, low_q, q_column + contact // 2, high_q))
