@@ -68,17 +68,17 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - 50.803
      - no kit reference
    * - uc_lcfff_x1
-     - 27
-     - 12.96
-     - 48.989
-     - area ratio 0.931 (goal lcfff_area_vs_dfrbp, met)
+     - 28
+     - 13.44
+     - 50.803
+     - area ratio 0.966 (goal lcfff_area_vs_dfrbp, met)
    * - sg13g2_dfrbp_1
      - 29
      - 13.92
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
 
-The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it two sites narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
+The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it one site narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
 Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. ``signoff run signoff/uccelldecks.toml --only spec`` on GDS built from the same sources met every row that it measured, the keeper and write_margin rows among them. The lock, routed, logic, liberty and arcs checks were not part of these runs. Signoff's pending list gives each item that a whole run still fails, with its reason.
 
@@ -90,11 +90,11 @@ uc_pgen2_x1 is the static XOR-type generator that the architecture names as the 
 The VDDL island of uc_lcfff_x1
 ------------------------------
 
-uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. The island NWell fills the height of the window and runs from x 2.18 to 4.05 um, as the domains deck measured it in the run named below, which leaves 8.91 um to the right edge. It starts 0.08 um right of the window's left limit, so that the strip of VDDH NWell left of the island's cut keeps the NWell width of NW.a.
+uc_lcfff_x1 has one VDDL island. It holds the PMOS of the input inverter (MP10) and the island's own ntap, which ties the island NWell to VDDL. MP10 is drawn as two fingers of 0.35 um that share db's drain, with a VDDL source at each end of the strip, and a Metal1 strap under the strip joins the far source to the near one. The island NWell fills the height of the window and runs from x 2.18 to 4.56 um, as the domains deck measured it in the run named below, which leaves 8.88 um to the right edge. It starts 0.08 um right of the window's left limit, so that the strip of VDDH NWell left of the island's cut keeps the NWell width of NW.a.
 
-NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 5.85 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
+NW.b1 requires a spacing between NWells of different nets, so the cell's VDDH NWell is cut back to y 3.39 um between x 0.38 and 6.36 um. That range is the island widened by the NW.b1 spacing on each side. Above the island only the strip of VDDH NWell under the VDD rail remains, which holds the VDD ntap. The main pSD band is notched over the same x range, so the band does not cover the NMOS above the island. The island PMOS has its own pSD, joined to the tap pSD band.
 
-The generator uses the section above and beside the island for NMOS. X's discharge stack MN3, MN1 and MN2 stands above the island with X's drain at the right end of the cut, next to the precharge PMOS, so that X runs on one short Metal1 line under the PMOS to the gate of MP3. MN1's second finger stands beside the island under the first. The generator joins the gate lines of two devices with the same gate net over the span they share, or, where the lines stand apart in x as those of MN1's fingers do, on a poly bar between the strips, and refuses devices on different gate nets. MN10 sits left of the island at the bottom. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
+The generator uses the section above and beside the island for NMOS. X's discharge stack MN3, MN1 and MN2 stands above the island with X's drain at the right end of the cut, next to the precharge PMOS, so that X runs on one short Metal1 line under the PMOS to the gate of MP3. MN1's second finger stands beside the island under the first. The generator joins the gate lines of two devices with the same gate net over the span they share, or, where the lines stand apart in x as those of MN1's fingers do, on a poly bar between the strips, and refuses devices on different gate nets. MN10 shares its source with MN4 at the left end of MN4's strip, and D reaches its gate on a poly bar under the strips from MN1's second finger. With this placement uc_lcfff_x1 passes drc, lvs and abutment in the signoff run above.
 
 The kit's DRC deck treats each transistor's Activ as one conductor, so it does not see NW.b1 between the wells of working logic, and signoff's drc and abutment checks cannot hold the island spacing. The domains deck's rule D4 holds it in CI. On the GDS of the signoff run above, ``make domains``, which runs ``uccelldecks check domains build/gds/uccelldecks.gds --supplies VDDH,VDDL`` with kit neighbours beside each row cell in both flips, found the island inside its window and 1.800 um from the nearest VDDH NWell, which is the NW.b1 minimum, and reported no finding.
 
@@ -113,15 +113,46 @@ The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1
      - extracted over schematic
    * - 1
      - 191.41
-     - 238.28
-     - 1.245
+     - 242.19
+     - 1.265
    * - 0
-     - 208.98
-     - 271.48
-     - 1.299
+     - 220.70
+     - 285.16
+     - 1.292
 
 Both writes meet the bound. The write of a 0 meets it by less than one step of the bisection, whose 11 halvings of a 4 ns bracket leave steps of about 2 ps.
 
 S's wiring sets the write of a 0, and its coupling to qb counts twice, because qb rises as S falls. The Qb inverter's NMOS MN6 therefore stands at the top of the NMOS row under MP5, so that their gate line between the rows is short, and S runs on one Metal1 line from its drain column straight to that gate line. qb reaches the NMOS side on a Metal2 drop right of MN6's drain, so that no qb wire runs beside the gate line, and MN7 takes qb from MP6's gate on a poly line that crosses S's line once. The line that joins S's two NMOS drains passes above the ends of MN5's gates. The 1 um gates of the keepers MP4 and MP6 stand in the PMOS chain between X's drains and MP3's gate and between S's drain and MP5's gate, and so set the length of X's line and of S's line.
 
-In the netlist that ``signoff extract signoff/uccelldecks.toml`` writes for this revision, the wiring capacitors on X sum to 0.91 fF, those on S to 1.34 fF with 0.16 fF of it to qb, and those on qb to 3.37 fF. The same sums for the layout at commit bf43691 were 0.91, 1.47, 0.25 and 3.49 fF.
+In the netlist that ``signoff extract signoff/uccelldecks.toml`` writes for this revision, the wiring capacitors on X sum to 0.98 fF, those on S to 1.36 fF with 0.16 fF of it to qb, and those on qb to 3.32 fF. The same sums for the layout at commit 666337b were 0.91, 1.34, 0.16 and 3.37 fF. X gained 0.07 fF of coupling to P, whose contact now stands under X's line.
+
+D-to-Q and the input inverter of uc_lcfff_x1
+--------------------------------------------
+
+The input inverter drives db, the gate net of MN4, so db's rise after a falling D sets how early D must fall before a pulse. db runs on one Metal2 track from the island's drain to a pad over the drain of MN10, where MN4's two fingers join on a poly bar over their strip. P, whose contact stood in that row, drops from a pad under X's line to a Metal2 track just above db's. In the netlist of the section above the wiring capacitors on db sum to 1.07 fF with 0.47 fF of it to VSS, against 2.05 and 1.37 fF at commit 666337b, where db ran on Metal1 and Metal2 beside the VSS rail from MN10 at the left edge. MP10 is 0.7 um wide and MN10 0.3 um. A wider MP10 holds db harder against the charge that n3 and P couple into it as a pulse begins, which slows the extracted write of a 0 more than the schematic's. On two drafts of this layout with MP10 drawn as two fingers of 0.5 um and of 0.4 um, the two lcfff_write commands of the section above put the extracted write of a 0 at 1.319 and 1.304 times the schematic's.
+
+The lcfff bench, whose dq_ps the specification's lcfff_dq row holds to at most 800 ps at slow, is not built yet. Until it is, the figures below are a scratch measurement. A deck outside the repository (ngspice-45) simulates one uc_lcfff_x1 on the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcfff_x1`` writes, or on the schematic, with the kit's ss models at 125 C, VDDH 1.08 V and VDDL 0.72 V. An sg13g2_inv_1 on VDDL drives D from a 50 ps ramp, and Q drives 50 fF. P is a trapezoid 406.76 ps wide at 50% of VDDH, with a rise of 151.07 ps and a fall of 199.48 ps from 10 to 90% and a peak of 100.3% of VDDH, which is the narrower pulse that lcfff_write measured at slow and 125 C on the extracted cell of commit 666337b. The flop starts holding the opposite bit, with .ic setting S and Qb and holding X at VDDH. The deck moves the start of the inverter's input ramp in 25 ps steps from 894 ps before P crosses 50% to 506 ps after it, and takes the least time from D at 50% of VDDL to Q at 50% of VDDH among the steps after which Q ends within 10% of the written rail 3 ns after the pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - D
+     - schematic (ps)
+     - extracted (ps)
+     - schematic at commit 666337b (ps)
+     - extracted at commit 666337b (ps)
+   * - rising
+     - 719.1
+     - 771.7
+     - 715.3
+     - 779.1
+   * - falling
+     - 696.6
+     - 782.0
+     - 734.5
+     - 889.7
+
+In the same deck a copy of the extracted netlist with MN10 at 0.5 um in place of 0.3 um gave 771.9 ps for a rising D and 792.1 ps for a falling D, so MN10 stays at 0.3 um.
+
+In the extracted netlist of this revision the wiring capacitors on D sum to 1.84 fF, against 2.29 fF at commit 666337b, which outweighs the 0.2 um of gate that MP10 adds. A scratch run at ss and 125 C that ramps D from 0 to 0.72 V in 100 ps with P low finds a charge over swing at D for a rising D of 5.74 fF for the extracted cell holding a 0 and 4.77 fF holding a 1, against 5.96 and 4.97 fF at commit 666337b.
