@@ -103,7 +103,7 @@ Write widths of uc_lcfff_x1
 
 The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0, each from the opposite stored state. An sg13g2_inv_1 on the trial's VDDL drives D, and its input changes to the opposite bit when the trial's pulse is back at 0 V, so that a write left unfinished when P falls does not count. Through the inverter, D at the cell's pin changes later than its source. A write counts when Q lies within 10% of the new rail 2 ns after the last pulse of the deck ends.
 
-The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C. The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40``, run with signoff 1.6c on the netlist that signoff extracts from the GDS of ``make cells`` for this revision.
+The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C. The table gives the figures at slow and -40 C of ``signoff run signoff/uccelldecks.toml``, run with signoff 1.6c at commit 3c92eaf on the GDS of ``make cells``.
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +115,14 @@ The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the sl
      - extracted over schematic
    * - 1
      - 187.50
-     - 228.52
-     - 1.2188
+     - 230.47
+     - 1.2292
    * - 0
-     - 208.98
-     - 263.67
-     - 1.2617
+     - 216.80
+     - 273.44
+     - 1.2613
 
-``signoff run signoff/uccelldecks.toml --only spec`` on the same GDS met all four rows with these figures. The bisection's 11 halvings of a 4 ns bracket leave steps of about 2 ps in each width.
+The same run met all four rows with these figures. The bisection's 11 halvings of a 4 ns bracket leave steps of about 2 ps in each width.
 
 S's wiring sets the write of a 0, and its coupling to qb counts twice, because qb rises as S falls. The Qb inverter's NMOS MN6 therefore stands at the top of the NMOS row under MP5, so that their gate line between the rows is short, and S runs on one Metal1 line from its drain column straight to that gate line. qb reaches the NMOS side on a Metal2 drop right of MN6's drain, so that no qb wire runs beside the gate line, and MN7 takes qb from MP6's gate on a poly line that crosses S's line once. The line that joins S's two NMOS drains passes above the ends of MN5's gates. The 1 um gates of the keepers MP4 and MP6 stand in the PMOS chain between X's drains and MP3's gate and between S's drain and MP5's gate, and so set the length of X's line and of S's line.
 
