@@ -244,7 +244,7 @@ The plan's latest review read the revision that added the section on layout dens
      - serious
      - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
      - The bound is absolute, at most 330 ps for a 1 and for a 0 at ss, -40 C and 0.67 V. The 1.3 times ratio to the schematic stays as a check on the layout alone.
-     - Met. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380, the lcfff_write bench on the extracted 27-site cell at slow, -40 C and VDDL 0.67 V gave 238.28 ps for a 1 and 279.30 ps for a 0. ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40`` gave 191.41 and 208.98 ps, ratios of 1.245 and 1.336. A second arrangement around S (commit f66eec8) brought the write of a 0 to 271.48 ps in ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40``, a ratio of 1.299. That lies 0.19 ps inside the bound, less than the bisection's step of 1.95 ps, so the write of a 0 stands at the bound rather than clear of it.
+     - Met. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit a3f9380, the lcfff_write bench on the extracted 27-site cell at slow, -40 C and VDDL 0.67 V gave 238.28 ps for a 1 and 279.30 ps for a 0. ``signoff sim signoff/uccelldecks.toml lcfff_write --schematic --corner slow --at temp=-40`` gave 191.41 and 208.98 ps, ratios of 1.245 and 1.336. A second arrangement around S (commit f66eec8) brought the write of a 0 to 271.48 ps in ``signoff sim signoff/uccelldecks.toml lcfff_write --corner slow --at temp=-40``, a ratio of 1.299. That lies 0.19 ps inside the bound, less than the bisection's step of 1.95 ps, so the write of a 0 stood at the bound rather than clear of it. Since then lcfff_write runs the schematic on the extracted generator's pulse in the same decks, and in ``signoff run signoff/uccelldecks.toml`` at commit bf318a2, on the 28-site cell, the ratios were 1.229 and 1.261, held by the rows write1_ratio_low_vddl and write0_ratio_low_vddl.
    * - H4
      - serious
      - One tech.py imported by the generator, the decks and the cases turns a mistyped rule into a clean result everywhere. NW.b1 typed as 1.08 um would move the island 0.72 um toward the row above with every gate passing, since the kit's DRC does not fire NW.b1 on working logic.
