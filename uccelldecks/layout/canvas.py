@@ -31,8 +31,9 @@ class Shape:
 
 
 class Strip:
-    def __init__(self, kind, x, y, items, widths, lengths, contacted, spread):
+    def __init__(self, kind, x, y, items, widths, lengths, contacted, spread, contacts=None):
         self.kind = kind
+        self.contacts = contacts
         self.items = items
         self.x = {}
         self.columns = []
@@ -90,15 +91,21 @@ class Strip:
                 return centre, self.bottom_top(height)
         raise LayoutError(f"no column of {net}")
 
-    def metal(self, net, index=0):
-        # the column's Metal1 as the canvas draws it over a centred stack of contacts
-        centre, height = [(c, h) for name, c, h in self.columns if name == net][index]
+    def stack(self, height):
+        # the contacts of a column, centred, at most the strip's limit
         bottom, top = self.bottom_top(height)
         pitch = RULES["Cnt_a"] + RULES["Cnt_b"]
         count = max(1, (height - 2 * RULES["Cnt_c"] + RULES["Cnt_b"]) // pitch)
-        stack = count * RULES["Cnt_a"] + (count - 1) * RULES["Cnt_b"]
-        low = (bottom + top - stack) // 2
-        return centre, low - RULES["M1_c1"], low + stack + RULES["M1_c1"]
+        count = min(count, self.contacts or count)
+        length = count * RULES["Cnt_a"] + (count - 1) * RULES["Cnt_b"]
+        low = (bottom + top - length) // 2
+        return [low + number * pitch for number in range(count)], low, low + length
+
+    def metal(self, net, index=0):
+        # the column's Metal1 as the canvas draws it over its contacts
+        centre, height = [(c, h) for name, c, h in self.columns if name == net][index]
+        _, low, high = self.stack(height)
+        return centre, low - RULES["M1_c1"], high + RULES["M1_c1"]
 
     def top(self, net):
         return self.column(net)[1][1]
@@ -156,7 +163,7 @@ class Canvas:
             outside = [t for t in self.circuit.terminals(net) if t[0] not in near]
             contacted.append(contact_all or bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
         flags = {index: contacted[index // 2] for index in range(0, len(items), 2)}
-        strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {})
+        strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {}, contacts)
         if not draw:
             return strip
         self.strips.append(strip)
@@ -168,18 +175,12 @@ class Canvas:
             bottom, top = strip.bottom_top(width)
             self.add("poly", (left, bottom - RULES["Gat_c"], right, top + RULES["Gat_c"]), self.gate_nets[name])
             self.add(gate, (left, bottom, right, top), self.gate_nets[name])
-        contact, pitch = RULES["Cnt_a"], RULES["Cnt_a"] + RULES["Cnt_b"]
+        contact = RULES["Cnt_a"]
         for net, centre, height in strip.columns:
-            bottom, top = strip.bottom_top(height)
-            count = max(1, (height - 2 * RULES["Cnt_c"] + RULES["Cnt_b"]) // pitch)
-            count = min(count, contacts or count)
-            stack = count * contact + (count - 1) * RULES["Cnt_b"]
-            low = (bottom + top - stack) // 2
-            for number in range(count):
-                y = low + number * pitch
+            rows, low, high = strip.stack(height)
+            for y in rows:
                 self.add(DIFFUSION_CONTACT[strip.kind], (centre - contact // 2, y, centre + contact // 2, y + contact), net)
-            endcap = RULES["M1_c1"]
-            self.add("m1", (centre - contact // 2, low - endcap, centre + contact // 2, low + stack + endcap), net)
+            self.add("m1", (centre - contact // 2, low - RULES["M1_c1"], centre + contact // 2, high + RULES["M1_c1"]), net)
         return strip
 
     def tie(self, *strips):
