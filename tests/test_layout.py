@@ -148,6 +148,29 @@ def test_column_metal_as_drawn(tmp_path, net):
     assert (x - 80, bottom, x + 80, top) in [shape.box for shape in canvas.shapes if shape.layer == "m1"]
 
 
+@pytest.mark.parametrize("kind, y, count, contacts", [
+    ("n", 480, 1, [(1050, 1210)]),
+    ("n", 480, 2, [(710, 870), (1050, 1210)]),
+    ("p", 3300, 1, [(2370, 2530)]),
+    ("p", 3300, 9, [(2370, 2530), (2710, 2870), (3050, 3210)]),
+])
+def test_short_column_faces_the_other_row(tmp_path, kind, y, count, contacts):
+    items = ["Y", "MN1", "VSS"] if kind == "n" else ["Y", "MP1", "VDD"]
+    canvas = Canvas(inverter(tmp_path, nmos="800n"), sites=4)
+    strip = canvas.strip(kind, 200, y, items, short={"Y": count})
+    x = strip.x["Y"][0]
+    drawn = sorted((box[1], box[3]) for box in (shape.box for shape in canvas.shapes if shape.layer.endswith("dc"))
+                   if box[0] == x - 80)
+    assert drawn == contacts
+
+    # the column's Metal1 follows its contacts, and the other column keeps its centred stack
+    _, bottom, top = strip.metal("Y")
+    assert (bottom, top) == (contacts[0][0] - 50, contacts[-1][1] + 50)
+    assert (x - 80, bottom, x + 80, top) in [shape.box for shape in canvas.shapes if shape.layer == "m1"]
+    other = items[2]
+    assert strip.metal(other) == canvas.strip(kind, 200, y, items, draw=False).metal(other)
+
+
 def offset_fingers(tmp_path, shift):
     canvas = Canvas(inverter(tmp_path), sites=8)
     canvas.strip("n", 200, 1900, ["Y", "MN1.1", "VSS"], fingers={"MN1": 2})
@@ -175,6 +198,13 @@ def test_contact_on_a_wire_takes_no_pad(tmp_path):
     canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
     x, y = canvas.gate_contact("MN1", y=1400, metal_pad=False)
     assert [shape.box for shape in canvas.shapes if shape.layer == "m1"][-1] == (x - 130, y - 80, x + 130, y + 80)
+
+
+def test_contact_on_a_vertical_wire_takes_its_endcaps_along_it(tmp_path):
+    canvas = Canvas(inverter(tmp_path), sites=4)
+    canvas.strip("n", 200, 480, ["Y", "MN1", "VSS"])
+    x, y = canvas.gate_contact("MN1", y=1400, metal_pad=False, endcaps="y")
+    assert [shape.box for shape in canvas.shapes if shape.layer == "m1"][-1] == (x - 80, y - 130, x + 80, y + 130)
 
 
 @pytest.mark.parametrize("dx, jog", [(300, False), (1100, True)])

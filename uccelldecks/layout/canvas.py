@@ -31,10 +31,11 @@ class Shape:
 
 
 class Strip:
-    def __init__(self, kind, x, y, items, widths, lengths, contacted, spread, contacts=None):
+    def __init__(self, kind, x, y, items, widths, lengths, contacted, spread, contacts=None, short=None):
         self.kind = kind
         self.contacts = contacts
         self.items = items
+        self.short = short or {}
         self.x = {}
         self.columns = []
         self.gates = {}
@@ -91,20 +92,24 @@ class Strip:
                 return centre, self.bottom_top(height)
         raise LayoutError(f"no column of {net}")
 
-    def stack(self, height):
-        # the contacts of a column, centred, at most the strip's limit
+    def stack(self, net, height):
+        # the contacts of a column, centred and at most the strip's limit, or for a short column a few at the edge
+        # that faces the other row
         bottom, top = self.bottom_top(height)
         pitch = RULES["Cnt_a"] + RULES["Cnt_b"]
         count = max(1, (height - 2 * RULES["Cnt_c"] + RULES["Cnt_b"]) // pitch)
-        count = min(count, self.contacts or count)
+        count = min(count, self.short.get(net) or self.contacts or count)
         length = count * RULES["Cnt_a"] + (count - 1) * RULES["Cnt_b"]
-        low = (bottom + top - length) // 2
+        if net in self.short:
+            low = top - RULES["Cnt_c"] - length if self.kind == "n" else bottom + RULES["Cnt_c"]
+        else:
+            low = (bottom + top - length) // 2
         return [low + number * pitch for number in range(count)], low, low + length
 
     def metal(self, net, index=0):
         # the column's Metal1 as the canvas draws it over its contacts
         centre, height = [(c, h) for name, c, h in self.columns if name == net][index]
-        _, low, high = self.stack(height)
+        _, low, high = self.stack(net, height)
         return centre, low - RULES["M1_c1"], high + RULES["M1_c1"]
 
     def top(self, net):
@@ -136,7 +141,8 @@ class Canvas:
             raise LayoutError(f"empty {layer} box {box} in {self.name}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
 
-    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None, contact_all=False, fingers=None):
+    def strip(self, kind, x, y, items, spread=None, draw=True, contacts=None, contact_all=False, fingers=None,
+              short=None):
         devices = self.circuit.devices
         widths, lengths = {}, {}
         # a device drawn as several fingers is named NAME.N and shares its width among them, some of which may lie
@@ -163,7 +169,7 @@ class Canvas:
             outside = [t for t in self.circuit.terminals(net) if t[0] not in near]
             contacted.append(contact_all or bool(outside) or net in self.circuit.ports or index in (0, len(items) - 1))
         flags = {index: contacted[index // 2] for index in range(0, len(items), 2)}
-        strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {}, contacts)
+        strip = Strip(kind.rstrip("l"), x, y, items, widths, lengths, flags, spread or {}, contacts, short)
         if not draw:
             return strip
         self.strips.append(strip)
@@ -177,7 +183,7 @@ class Canvas:
             self.add(gate, (left, bottom, right, top), self.gate_nets[name])
         contact = RULES["Cnt_a"]
         for net, centre, height in strip.columns:
-            rows, low, high = strip.stack(height)
+            rows, low, high = strip.stack(net, height)
             for y in rows:
                 self.add(DIFFUSION_CONTACT[strip.kind], (centre - contact // 2, y, centre + contact // 2, y + contact), net)
             self.add("m1", (centre - contact // 2, low - RULES["M1_c1"], centre + contact // 2, high + RULES["M1_c1"]), net)
@@ -199,7 +205,7 @@ class Canvas:
                 return (left + right) // 2, strip
         raise LayoutError(f"{device} is in no strip")
 
-    def gate_contact(self, device, y=None, dx=0, bend=None, metal_pad=True, narrow=False):
+    def gate_contact(self, device, y=None, dx=0, bend=None, metal_pad=True, narrow=False, endcaps="x"):
         x, strip = self.gate_x(device)
         left, right, width = strip.gates[device]
         bottom, top = strip.bottom_top(width)
@@ -239,10 +245,14 @@ class Canvas:
         if metal_pad:
             metal = math.isqrt(AREAS["M1_d"])
             self.add("m1", (cx - metal // 2, y - metal // 2, cx + metal // 2, y + metal // 2), net)
-        else:
+        elif endcaps == "x":
             # a contact on a horizontal wire of its own net takes only the endcap that M1_c1 asks for
             self.add("m1", (cx - contact // 2 - RULES["M1_c1"], y - contact // 2, cx + contact // 2 + RULES["M1_c1"],
                             y + contact // 2), net)
+        else:
+            # and on a vertical wire the endcaps lie along it
+            self.add("m1", (cx - contact // 2, y - contact // 2 - RULES["M1_c1"], cx + contact // 2,
+                            y + contact // 2 + RULES["M1_c1"]), net)
         return cx, y
 
     def join_gates(self, upper, lower, bend=None):
