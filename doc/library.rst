@@ -6,7 +6,7 @@ The library's cells abut the kit's sg13g2_stdcell cells in the same rows. Their 
 How the cells are drawn
 -----------------------
 
-The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. A maze router on Metal1 and Metal2 connects the nets of uc_pgen2_x1. The description of uc_lcfff_x1 draws each of its wires itself, so that no net that switches against X or S runs beside them. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
+The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. Each description draws every wire itself. In uc_lcfff_x1 no net that switches against X or S runs beside them, and in uc_pgen2_x1 the nets of the delay chain run only between neighbours. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
 
 Row conventions
 ---------------

@@ -5,7 +5,6 @@ from uccelldecks import cdl
 from uccelldecks.cells import RELEASES
 from uccelldecks.layout import build, lef
 from uccelldecks.layout.canvas import Canvas, LayoutError
-from uccelldecks.layout.router import RouteError, Router
 
 INVERTER = """\
 .SUBCKT uc_inv_test Y A VDD VSS
@@ -29,15 +28,6 @@ def region(canvas, layer, nets=None):
         if shape.layer == layer and (nets is None or shape.net in nets):
             found.insert(db.Box(*shape.box))
     return found.merged()
-
-
-def pieces(canvas, net):
-    nodes = [db.Region(polygon) for layer in ("m1", "m2") for polygon in region(canvas, layer, {net}).each()]
-    group = list(range(len(nodes)))
-    for via in region(canvas, "via1", {net}).each():
-        touched = {group[index] for index, node in enumerate(nodes) if not (node & db.Region(via)).is_empty()}
-        group = [min(touched) if label in touched else label for label in group]
-    return len(set(group))
 
 
 def drawn_inverter(tmp_path):
@@ -296,45 +286,6 @@ def test_vddh_well_cut_back_over_island(tmp_path):
     expected = db.Region(db.Box(-240, 1750, 9600 + 240, 4170)) - db.Region(db.Box(2100 - 1800, 1750, 3000 + 1800, 3390))
     assert (region(canvas, "nwell", {"VDD"}) ^ expected).is_empty()
     assert (region(canvas, "nwell", {"VDDL"}) ^ db.Region(db.Box(2100, 390, 3000, 1590))).is_empty()
-
-
-def test_router_joins_two_terminals(tmp_path):
-    canvas = Canvas(inverter(tmp_path), sites=10)
-    canvas.add("m1", (1000, 1500, 1160, 2100), "n1")
-    canvas.add("m1", (3500, 1500, 3660, 2100), "n1")
-    assert pieces(canvas, "n1") == 2
-    Router(canvas).route("n1")
-    assert pieces(canvas, "n1") == 1
-
-
-def test_router_refuses_walled_terminal(tmp_path):
-    canvas = Canvas(inverter(tmp_path), sites=10)
-    canvas.add("m1", (1000, 1500, 1160, 1660), "n1")
-    canvas.add("m1", (3500, 1500, 3660, 2100), "n1")
-
-    # ring of n2 at 0.20 um
-    canvas.add("m1", (600, 1100, 1560, 1300), "n2")
-    canvas.add("m1", (600, 1860, 1560, 2060), "n2")
-    canvas.add("m1", (600, 1300, 800, 1860), "n2")
-    canvas.add("m1", (1360, 1300, 1560, 1860), "n2")
-    with pytest.raises(RouteError, match="^net n1: ") as caught:
-        Router(canvas).route("n1")
-    assert caught.value.net == "n1"
-
-
-def test_router_keeps_metal1_space(tmp_path):
-    canvas = Canvas(inverter(tmp_path), sites=10)
-    canvas.add("m1", (2000, 600, 2160, 900), "n1")
-    canvas.add("m1", (2000, 2900, 2160, 3200), "n1")
-
-    # bar of n2 across the way on both metals
-    canvas.add("m1", (1500, 1800, 2700, 2000), "n2")
-    canvas.add("m2", (0, 1500, 4800, 2300), "n2")
-    Router(canvas).route("n1")
-    assert pieces(canvas, "n1") == 1
-    wire, bar = region(canvas, "m1", {"n1"}), region(canvas, "m1", {"n2"})
-    assert wire.separation_check(bar, 180).is_empty()
-    assert not wire.separation_check(bar, 400).is_empty()
 
 
 def test_lef_macro(tmp_path):

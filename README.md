@@ -26,7 +26,7 @@ The project needs Python 3.11, GNU make, Magic, KLayout, ngspice and Netgen on t
 | folder | contents |
 |---|---|
 | cells/ | CDL schematics and the domain intent, cells/domains.toml |
-| uccelldecks/ | the Python package: the kit's rules and row template (tech.py), cell layout descriptions, the Magic Tcl writer and router, the LEF writer and the decks |
+| uccelldecks/ | the Python package: the kit's rules and row template (tech.py), cell layout descriptions, the Magic Tcl writer, the LEF writer and the decks |
 | layout/, lef/ | generated Magic Tcl and LEF, committed |
 | benches/ | ngspice benches for signoff |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
