@@ -3,13 +3,18 @@ uc_pgen2_x1 pulses after both clock edges with four flops on P
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
+* the generator and its clock driver each have a supply of their own, so that their energy is measured
+* apart from the flops, which stay on vdd
+vgenerator vddgenerator 0 {vdd}
+vdriver vdddriver 0 {vdd}
+
 * clock rises at 0.2 ns and falls at 2.2 ns, D held low
 * CLK comes from an inverter of clock-buffer strength, as a clock tree would drive it.
 vclk clkin 0 pulse({vdd} 0 0.2n 50p 50p 1.95n 4n)
-xclk clk clkin vdd 0 sg13g2_inv_4
+xclk clk clkin vdddriver 0 sg13g2_inv_4
 xd d vddl vddl 0 sg13g2_inv_1
 
-xpgen p clk vdd 0 uc_pgen2_x1
+xpgen p clk vddgenerator 0 uc_pgen2_x1
 cwire p 0 10f
 xf0 q0 d p vdd vddl 0 uc_lcfff_x1
 xf1 q1 d p vdd vddl 0 uc_lcfff_x1
@@ -31,5 +36,17 @@ cq3 q3 0 50f
 .meas tran width_ps param='min(rise_end - rise_start, fall_end - fall_start) * 1e12'
 .meas tran width_max_ps param='max(rise_end - rise_start, fall_end - fall_start) * 1e12'
 .meas tran height_pct param='min(rise_peak, fall_peak) / vdd * 100'
+
+* end of each pulse after the CLK edge at the generator's pin
+.meas tran clk_rise when v(clk)={vdd / 2} rise=1 from=0.2n to=2.2n
+.meas tran clk_fall when v(clk)={vdd / 2} fall=1 from=2.2n to=4.2n
+.meas tran end_ps param='max(rise_end - clk_rise, fall_end - clk_fall) * 1e12'
+
+* energy of one clock period from the clock input's falling edge to its next one, which starts at 4.2 ns
+.meas tran charge_generator integ i(vgenerator) from=0.2n to=4.2n
+.meas tran charge_driver integ i(vdriver) from=0.2n to=4.2n
+.meas tran energy_generator_fj param='-charge_generator * vdd * 1e15'
+.meas tran energy_driver_fj param='-charge_driver * vdd * 1e15'
+.meas tran energy_fj param='energy_generator_fj + energy_driver_fj'
 
 .end
