@@ -1,0 +1,128 @@
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_NGSPICE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi"]
+TYPICAL = {"library": "mos_tt", "temp": 25, "vdd": 1.20, "vddl": 0.80}
+SLOW_HOT = {"library": "mos_ss", "temp": 125, "vdd": 1.08, "vddl": 0.72}
+ADDED = 10e-15
+
+
+def schematic_cells(path):
+    lines = []
+    for cell in ("uc_pgen2_x1", "uc_lcfff_x1"):
+        text = (ROOT / f"cells/{cell}.cdl").read_text()
+        lines += ["X" + line if line.startswith("M") else line for line in text.splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# The bench runs as signoff runs it, on the schematic: the kit's models, temperature and parameters
+# after the title line, then the bench with each of its lines in edits replaced.
+def simulate(folder, bench, corner, edits=()):
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       + "".join(f"osdi {KIT_NGSPICE / 'osdi' / name}\n" for name in OSDI))
+    title, *body = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
+    for old, new in edits:
+        assert body.count(old) == 1, f"benches/{bench}.sp has no single line {old!r}"
+        body[body.index(old)] = new
+    header = [title, f".lib {KIT_NGSPICE / 'models/cornerMOSlv.lib'} {corner['library']}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", f".param vddl={corner['vddl']}", f".include {KIT_CELLS}",
+              f".include {schematic_cells(folder / 'cells.spice')}"]
+    (folder / "run.sp").write_text("\n".join(header + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    return result.returncode, result.stdout
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.M)}
+
+
+def simulate_all(tmp_path, bench, corner, variants):
+    with ThreadPoolExecutor(3) as pool:
+        runs = {name: pool.submit(simulate, tmp_path / name, bench, corner, edits) for name, edits in variants.items()}
+        return {name: run.result() for name, run in runs.items()}
+
+
+@pytest.fixture(scope="module")
+def pgen2(tmp_path_factory):
+    clock = "vclk clkin 0 pulse({vdd} 0 0.2n 50p 50p 1.95n 4n)"
+    variants = {"base": [], "p": [("cwire p 0 10f", "cwire p 0 20f")],
+                "clk": [("cwire p 0 10f", "cwire p 0 10f\ncadded clk 0 10f")],
+                "slow_rise": [(clock, "vclk clkin 0 pulse({vdd} 0 0 3n 50p 0.1n 4n)")]}
+    runs = simulate_all(tmp_path_factory.mktemp("pgen2"), "pgen2", TYPICAL, variants)
+    for name, (status, output) in runs.items():
+        assert status == 0, f"pgen2 {name} exited with {status}:\n{output[-2000:]}"
+    return {name: figures(output) for name, (_, output) in runs.items()}
+
+
+# 10 fF more on P is charged from the generator's supply by each of the two pulses of a clock period,
+# and 10 fF more on CLK from the driver's supply by the one rising edge. The driver's increment ran
+# 7% above C V^2 on the schematic at typ and 25 C.
+def test_pgen2_energy_per_added_capacitance(pgen2):
+    base, p, clk = pgen2["base"], pgen2["p"], pgen2["clk"]
+    volts = TYPICAL["vdd"]
+    assert p["energy_generator_fj"] - base["energy_generator_fj"] == pytest.approx(2 * ADDED * volts ** 2 * 1e15, rel=0.03)
+    assert p["energy_driver_fj"] == pytest.approx(base["energy_driver_fj"], rel=1e-3)
+    assert clk["energy_driver_fj"] - base["energy_driver_fj"] == pytest.approx(ADDED * volts ** 2 * 1e15, rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["base", "p", "clk", "slow_rise"])
+def test_pgen2_energy_is_generator_and_driver(pgen2, name):
+    run = pgen2[name]
+    assert run["energy_fj"] == pytest.approx(run["energy_generator_fj"] + run["energy_driver_fj"], rel=1e-4)
+    assert run["energy_driver_fj"] > 0 and run["energy_generator_fj"] > run["energy_driver_fj"]
+
+
+def ends(run):
+    return run["rise_end"] - run["clk_rise"], run["fall_end"] - run["clk_fall"]
+
+
+# The pulse after the falling edge ends later, unless a 3 ns ramp on the clock input delays the one
+# after the rising edge.
+@pytest.mark.parametrize("name, later", [("base", 1), ("slow_rise", 0)])
+def test_pgen2_end_is_the_later_one(pgen2, name, later):
+    run = pgen2[name]
+    found = ends(run)
+    assert found[later] > found[1 - later] + 10e-12
+    assert run["end_ps"] == pytest.approx(found[later] * 1e12, abs=0.01)
+
+
+@pytest.fixture(scope="module")
+def hold(tmp_path_factory):
+    change = ".param data_change = 560p"
+    variants = {"early": [(change, ".param data_change = 200p")], "late": [(change, ".param data_change = 700p")],
+                "short": [(".tran 5p 41n", ".tran 5p 5n")]}
+    return simulate_all(tmp_path_factory.mktemp("hold"), "lcfff_hold", SLOW_HOT, variants)
+
+
+# D changing 200 ps after the edge reaches the flop while P is high, so the pulse writes the new bit.
+def test_hold_counts_overwritten_captures(hold):
+    status, output = hold["early"]
+    assert status == 0, output[-2000:]
+    assert figures(output)["errors"] > 0
+
+
+# The schematic needs D held longer than the extracted cells. At slow and 125 C it missed 16 captures
+# with D changing at 560 ps and none at 600 ps.
+def test_hold_passes_once_d_changes_after_the_pulse(hold):
+    status, output = hold["late"]
+    assert status == 0, output[-2000:]
+    assert figures(output)["errors"] == 0
+
+
+# With the transient cut at 5 ns only the first edge's four captures can be read.
+def test_hold_unread_capture_prints_no_count(hold):
+    status, output = hold["short"]
+    assert status == 1
+    assert "errors" not in figures(output)
+    assert "read 4 of 64 captures" in output
