@@ -189,7 +189,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - serious
      - P ends 557 to 692 ps after CLK at slow, and at slow, 125 C and 0.72 V D must hold about 850 to 900 ps after the edge. A scaled capture bench of the reviewer's passed 250 MHz and failed 280 MHz there (350 and 400 MHz at 0.81 V), against the lcfff_fmax row of at least 400 MHz and the plan's estimate of 474 MHz.
      - Replace the estimate by the measured CLK to P delay plus the flop's hold, and shorten the start of the pulse after a falling edge.
-     - Open. The lcfff bench and characterisation. Listed.
+     - Partly closed. On the 17-site generator in ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad the later pulse ends 677.92 ps after CLK at slow and 125 C, and the row pulse_hold, whose lcfff_hold bench changes D 560 ps after each edge, counted no wrong capture at slow and -40, 25 and 125 C. A scratch copy of lcfff_capture on the extracted cells of commit 78613de, with every time scaled to 400 MHz and D a quarter period before each edge, counted no error at slow and 25 and 125 C at both VDDL, and at slow and -40 C none at 0.72 V and 24 at 0.67 V. Those 24 are writes of a 0 that missed their setup. Through its sg13g2_inv_1 at 0.67 V, D at the pin fell 329 ps before the edge of the clock source, and db rose through half of VDDL 558 ps after D, so MN4's gate was still low as the pulse began. fmax stays open for the lcfff bench and the VDDL sweep. Listed.
    * - P3
      - minor
      - At slow and 25 C, CLK high for 100 ps gives a runt of 40%, high for 200 to 400 ps merges both pulses into one of up to 930 ps, and low for 100 ps gives no pulse.
@@ -199,7 +199,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - At slow and 25 C the wider pulse grows from 461 ps at a CLK slew of 20 ps to 543 ps at 1.8 ns, past the 500 ps row.
      - A max_transition of about 1 ns on CLK in the Liberty and the SDC, and a pulse bench case at that slew.
-     - Open. Characterisation and the block. Listed.
+     - Open for the Liberty and SDC. A scratch deck outside the repository drove the CLK pin of the extracted 17-site cell of commit 78613de with straight ramps of 0.02 to 2.5 ns and four flops and 10 fF on P. At slow the narrower pulse was 352 ps at -40 C with a 1.5 ns ramp, its least, and the wider pulse 476 ps at 125 C with a 1 ns ramp and 514 ps with a 2.5 ns ramp. Every peak was at least 100.6% of VDDH. CLK's max_transition in the Liberty is therefore 1 ns, which characterisation sets. Listed.
    * - P5
      - minor
      - With 30 fF of P wiring in place of 10 fF the lower peak falls to 88.6% at slow and 25 C.
@@ -209,7 +209,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - The generator and its CLK driver take 163 fJ a cycle at typ and 25 C after extraction, 138 fJ in the schematic against 111 fJ for the paper's structure, and the cell grew from 18 to 28 sites.
      - Check the quarter share against the flop's energy row once the lcfff bench exists, and shrink the chain if needed.
-     - Open. The lcfff bench. Listed.
+     - Restated. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad the generator and its CLK driver take 188.65 fJ a cycle at typ and 25 C, so a quarter share is 47.16 fJ against the flop's energy row of 120 fJ. The rise over the first cell comes from the long-channel gates of the middle inverters on clkb and slow. The P net with four flops and 10 fF of wiring takes about half of the total, which the chain cannot change. Whether the flop meets its row with this share is judged when the lcfff bench exists. Listed.
    * - P7
      - minor
      - Comments and documents still described the transmission gate and a two-inverter delay.
@@ -219,7 +219,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
      - Let the devices set the delay, for example with longer channels in the middle inverters.
-     - Open. The next resizing of the generator. Listed.
+     - Closed. The middle inverters of the 17-site generator have 0.36 um channels. At slow the extracted pulses are 0.905 to 0.922 times the schematic's, and a scratch run of the bench deck at slow and -40 C with the cell's wiring capacitors removed gave a narrower pulse of 315.45 ps against 366.08 ps extracted, so the wiring adds 14%. The library document gives the figures under The pulse generator.
 
 Review of the revision after the first cells
 --------------------------------------------
@@ -240,6 +240,11 @@ The plan's latest review read the revision that added the section on layout dens
      - A write_margin taken from an ideal pulse (50 ps edges, full peak) passes where captures fail. With MN1 2.0 um and MN4 1.2 um at ss and -40 C the least write width was 309 ps and the generator's narrower pulse 416 ps, a margin of about 1.29 at 0.715 V, where lcfff_capture counted 14 misses.
      - The lcfff_write bench shapes its trapezoid after the generator's own pulse, with the edges and peak measured in the same run, and finds the least write widths by a bisection of 11 steps from 0 to 4000 ps.
      - Closed. On the landed uc_lcfff_x1 at slow, -40 C and VDDL 0.72 V, ``signoff sim signoff/uccelldecks.toml lcfff_capture --corner slow --at temp=-40 --at vddl=0.72`` (signoff 1.6c, extracted) counted 64 errors, and ``signoff sim ... lcfff_write`` at the same point gave write_margin 0.645, below 1.25. Between 0.78 and 0.80 V, where lcfff_capture went from 18 errors to none, lcfff_write gave 0.986 and 1.092. tests/test_write.py holds one bisection on the schematic to a sweep of the width in 5 ps steps.
+   * - H2
+     - serious
+     - At slow, 125 C and VDDL 0.72 V the first generator passed 250 MHz and failed 280 MHz with D a quarter period early. At 400 MHz D changes 625 ps after each edge, before that generator's pulse ended 557 to 692 ps after the edge. The VDDL picker judged only captures at 100 MHz.
+     - CLK to P falling plus the flop's hold is at most 560 ps at slow, 125 C and the slow corner's VDDL. The picker also judges write_margin and, once the lcfff bench exists, fmax and dq.
+     - Met for the generator. The row pulse_hold holds the 560 ps, and on the 17-site generator it counted no wrong capture at slow and three temperatures in ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad. Scratch copies of its decks put CLK to P falling plus the hold between 480 and 500 ps at slow and 125 C. The picker's part belongs to the VDDL sweep. Listed there.
    * - H3
      - serious
      - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
@@ -472,3 +477,5 @@ Extracted, its pulses were narrower than the schematic's, 224 to 243 ps at slow,
      - The lcfff_write bench on the library's cells at that point.
 
 The next sizing takes longer channels in the middle inverters and is judged on the extracted cell and on the schematic with pre_layout=0. An edit of the trial's extracted netlist with those channels at 0.24 um gave 278 and 290 ps at 93.4% at slow and -40 C, which is still short of the write margin. The pulse must be about 340 ps wide at slow and -40 C and end early enough at slow and 125 C for the limit of finding H2, so the width should come from the delay chain while the XNOR and driver stay strong. Until then the generator keeps its 28 sites against the 18 of the architecture, and findings P2, P6 and P8 stay open.
+
+The library adopted the next sizing with 0.36 um channels in the middle inverters, drawn in 17 sites on the trial's layout. The library document gives its figures under The pulse generator.

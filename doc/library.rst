@@ -51,7 +51,7 @@ The generator enforces two of these conventions itself. It refuses Metal2 inside
 Cell sizes
 ----------
 
-The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt,faults``, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check. The area ratio is the lcfff_area_vs_dfrbp figure of ``signoff run signoff/uccelldecks.toml --only lvs,goals`` on the same GDS.
+The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml`` at commit ae37fad, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check, and the area ratio the lcfff_area_vs_dfrbp figure of its goals check.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +63,9 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - area (um2)
      - against sg13g2_dfrbp_1
    * - uc_pgen2_x1
-     - 28
-     - 13.44
-     - 50.803
+     - 17
+     - 8.16
+     - 30.845
      - no kit reference
    * - uc_lcfff_x1
      - 28
@@ -80,12 +80,139 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
 
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it one site narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
-Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. ``signoff run signoff/uccelldecks.toml --only spec`` on GDS built from the same sources met every row that it measured, the keeper and write_margin rows among them. The lock, routed, logic, liberty and arcs checks were not part of these runs. Signoff's pending list gives each item that a whole run still fails, with its reason.
+Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. Its spec check met every row that it measured, the pulse, capture, keeper, write and pulse_hold rows among them. Signoff's pending list gives each item that the run still failed, with its reason.
 
 The pulse generator
 -------------------
 
-uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2 um PMOS in two fingers drives P. P rises after each CLK edge and falls three inverter delays later, at clkdb after a rising edge and at clkd after a falling one. Either edge passes one PMOS and one NMOS transition of the two middle inverters, and the review of the change measured 28 to 46 ps between the two pulses. The device names of the architecture's description of the paper's circuit do not apply to this cell.
+uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2.24 um PMOS in two fingers drives P. P rises after each CLK edge and falls three inverter delays later, at clkdb after a rising edge and at clkd after a falling one. The device names of the architecture's description of the paper's circuit do not apply to this cell.
+
+The two middle inverters, MP2 with MN2 and MP3 with MN3, have 0.36 um channels, and every other device has the kit's least length of 0.13 um. Their channels set the pulse width, so that the devices and not the wiring decide it. The first inverter's NMOS MN1 is narrower than its PMOS, so that on a slow CLK edge the chain switches after the XNOR and the pulse keeps its height. The channel length was chosen on the extracted cell. At 0.30, 0.34 and 0.36 um the pgen2 bench gave a narrower pulse of 324.24, 352.28 and 366.08 ps at slow and -40 C, in ``signoff sim signoff/uccelldecks.toml pgen2`` runs on layouts drawn from each sizing. The narrower pulse must exceed 1.25 times the flop's least write width at that point, 269.53 ps for a 0 with VDDL 50 mV low, and must stay above it for CLK slews up to 1 ns, which the review table gives under P4.
+
+The XNOR's two halves stand apart in the layout. The half on clkb and clkd (MP6, MP7, MN6 and MN7) stands at the left edge beside the first two inverters, which share their supply diffusion. The half on CLK and clkdb (MP4, MP5, MN4 and MN5) shares its PMOS diffusion with the last inverter and the driver and its NMOS diffusion with the last inverter. clkb, slow and clkdb then run only between neighbours, on Metal1 and on a poly bar that takes clkdb under clkd's column to MP9 and MP5. clkd returns to the left half on a Metal2 track under the NMOS, CLK reaches MP4 on a second one, and y and n3 join the halves on two tracks over the PMOS. Each output of the chain has one contact at the edge of its diffusion that faces the other row, so that the tracks pass clear of its Metal1. The cell takes 17 sites, so one generator shared by four flops costs each of them 4.25 sites.
+
+The table gives the wiring capacitance of the nets that set the pulse, summed over the capacitors on each net in the netlist that ``signoff extract signoff/uccelldecks.toml`` writes. The cell's wiring capacitance in all is 8.59 fF, its pex figure in the signoff run named under Cell sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - net
+     - wiring (fF)
+     - largest parts, by the other net (fF)
+   * - CLK
+     - 2.213
+     - VSS 0.775, clkd 0.660, clkb 0.245
+   * - clkb
+     - 1.379
+     - VDD 0.351, VSS 0.309, CLK 0.245
+   * - slow
+     - 0.751
+     - VDD 0.245, VSS 0.220, clkdb 0.111
+   * - clkdb
+     - 0.865
+     - VDD 0.228, VSS 0.216, clkd 0.181
+   * - clkd
+     - 1.733
+     - CLK 0.660, VSS 0.296, y 0.246
+   * - y
+     - 2.595
+     - n3 0.812, VSS 0.482, VDD 0.396
+   * - P
+     - 0.584
+     - VDD 0.237, y 0.223, VSS 0.112
+
+The pulse widths at slow come from ``signoff sim signoff/uccelldecks.toml pgen2 --corner slow --at temp=-40,25,125`` with signoff 1.6c, which simulates the extracted netlists of the cells built by ``make cells``, and from the same command with ``--schematic``. The architecture bounds the extracted widths to at most 1.15 times the schematic's at slow.
+
+.. list-table:: Pulses of the pgen2 bench at slow
+   :header-rows: 1
+   :widths: 12 16 16 12 16 16 12
+
+   * - temp (C)
+     - narrower, schematic (ps)
+     - narrower, extracted (ps)
+     - ratio
+     - wider, schematic (ps)
+     - wider, extracted (ps)
+     - ratio
+   * - -40
+     - 404.31
+     - 366.08
+     - 0.905
+     - 424.58
+     - 391.66
+     - 0.922
+   * - 25
+     - 436.48
+     - 396.85
+     - 0.909
+     - 455.10
+     - 419.37
+     - 0.921
+   * - 125
+     - 473.90
+     - 432.78
+     - 0.913
+     - 491.45
+     - 452.58
+     - 0.921
+
+The extracted pulses are narrower than the schematic's, so they meet the bound. The schematic's devices take the kit model's default pre_layout=1, which adds an allowance for layout overlap capacitance, and the extracted devices take pre_layout=0 and the drawn wiring in its place. Two scratch ngspice runs, not in the repository, of the bench deck that signoff sim wrote at slow and -40 C show how much of the width the devices set. With the cell's wiring capacitors removed from the extracted netlist the pulses were 315.45 and 344.31 ps, so the wiring adds 14% to the narrower pulse. With pre_layout=0 on the generator's schematic devices, which then have neither overlap allowance nor drain areas, they were 322.01 and 349.69 ps, and the extracted pulses are 1.137 and 1.120 times those.
+
+The pgen2 bench also prints end_ps, the later of the two delays from a CLK edge at the cell's pin to P falling below 50% of VDDH, and energy_fj, the energy that the generator and its sg13g2_inv_4 CLK driver draw from VDDH in one clock period, which holds two pulses. The two have a supply source of their own in the bench, and the flops on P stay on VDDH. The table gives the figures of ``signoff run signoff/uccelldecks.toml`` with signoff 1.6c at commit ae37fad, on the GDS of ``make cells``. The later end is the pulse after the falling edge, which starts one inverter delay later.
+
+.. list-table:: Pulse end and energy of the pgen2 bench
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - corner
+     - temp (C)
+     - end_ps
+     - energy_fj
+     - generator (fJ)
+     - CLK driver (fJ)
+   * - typ
+     - -40
+     - 398.72
+     - 188.13
+     - 169.07
+     - 19.06
+   * - typ
+     - 25
+     - 425.98
+     - 188.65
+     - 169.60
+     - 19.06
+   * - typ
+     - 125
+     - 466.47
+     - 191.27
+     - 171.86
+     - 19.40
+   * - slow
+     - -40
+     - 610.78
+     - 149.69
+     - 133.69
+     - 16.00
+   * - slow
+     - 25
+     - 642.93
+     - 149.99
+     - 134.14
+     - 15.85
+   * - slow
+     - 125
+     - 677.92
+     - 151.08
+     - 135.35
+     - 15.72
+
+D must not change before the flop has stopped writing, and at 400 MHz with D a quarter period before each edge D changes 625 ps after each edge. The architecture therefore bounds the delay from a CLK edge to P falling below 50%, plus the flop's hold after P falls, to at most 560 ps at slow, 125 C and the slow corner's VDDL. The flop's hold after P falls is negative, because D may change while P is still high as long as the rest of the pulse is too short to write the new bit. The lcfff_hold bench tests the bound directly. CLK at the generator's pin has the edges that sg13g2_inv_4 gives it in the pgen2 bench at slow and 125 C, and each D at its flop's pin is a 50 ps ramp whose 50% point lies 560 ps after each CLK edge's. D toggles at every edge, so every pulse writes the opposite of the stored bit, and a capture is wrong when Q, read 100 ps before the next edge, does not lie within 10% of VDDH of the rail that D stood at. The project's row pulse_hold allows no wrong capture at slow and -40, 25 and 125 C, and the run above counted none.
+
+Scratch copies of the bench's decks, not in the repository, moved the change of D. At slow and 125 C, D changing 480 ps after each edge gave 8 wrong captures and 500 ps gave none, so CLK to P falling plus the hold lies between 480 and 500 ps, and the flop's hold after P falls is about -180 to -200 ps. At -40 and 25 C, 480 ps gave 16 wrong captures and 520 ps none. The schematic netlists, whose pulse is wider, gave 16 wrong captures at 560 ps and none from 600 ps at slow and 125 C. The row judges the extracted cells.
+
+A generator serves four flops, so a quarter of its energy counts against each flop's lcfff_energy row of at most 120 fJ a cycle at 100 MHz. At typ and 25 C that quarter is 47.16 fJ. A hand calculation from the extracted netlist, summing C V^2 over the nets that switch with the wiring, junction and gate capacitance of each, gave 201.6 fJ for the generator and its driver, 6.4% above the bench. P alone, with its 10 fF of wiring and the gates of MN2 and MN5 in four flops, takes 92.9 fJ of it, and the chain's long-channel gates make clkb and slow the next largest nets.
 
 The VDDL island of uc_lcfff_x1
 ------------------------------
@@ -103,7 +230,7 @@ Write widths of uc_lcfff_x1
 
 The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0, each from the opposite stored state. An sg13g2_inv_1 on the trial's VDDL drives D, and its input changes to the opposite bit when the trial's pulse is back at 0 V, so that a write left unfinished when P falls does not count. Through the inverter, D at the cell's pin changes later than its source. A write counts when Q lies within 10% of the new rail 2 ns after the last pulse of the deck ends.
 
-The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C. The table gives the figures at slow and -40 C of ``signoff run signoff/uccelldecks.toml``, run with signoff 1.6c at commit 3c92eaf on the GDS of ``make cells``.
+The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C. The table gives the figures at slow and -40 C of the signoff run named under Cell sizes.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +241,13 @@ The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the sl
      - extracted (ps)
      - extracted over schematic
    * - 1
-     - 187.50
-     - 230.47
-     - 1.2292
+     - 183.59
+     - 228.52
+     - 1.2447
    * - 0
-     - 216.80
-     - 273.44
-     - 1.2613
+     - 212.89
+     - 269.53
+     - 1.2661
 
 The same run met all four rows with these figures. The bisection's 11 halvings of a 4 ns bracket leave steps of about 2 ps in each width.
 
