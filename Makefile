@@ -8,7 +8,7 @@ SUPPLIES := VDDH,VDDL
 KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views domains kit-domains signoff test clean
+.PHONY: all setup cells views domains kit-domains access signoff test clean
 
 all: setup cells views domains
 
@@ -33,6 +33,10 @@ domains: setup
 kit-domains: setup
 	$(call TIMED,mkdir -p build/domains && $(UCCELLDECKS) check domains $(KIT_GDS) --supplies $(SUPPLIES) --report build/domains/sg13g2_stdcell > build/domains/sg13g2_stdcell.out; status=$$?; tail -3 build/domains/sg13g2_stdcell.out; test $$status = 0,kit-domains)
 
+# OpenROAD reaches every signal pin of each cell in both rows and both mirror images, and routes clean
+access: setup
+	$(call TIMED,$(UCCELLDECKS) check access build/lef/*.lef,access)
+
 signoff: setup
 	$(call TIMED,signoff run $(CONFIG),signoff)
 	@echo "open items (signoff/pending):"
@@ -40,7 +44,7 @@ signoff: setup
 
 test: setup
 	$(call TIMED,$(BIN)/pytest -q,pytest)
-	$(MAKE) --no-print-directory cells domains kit-domains signoff
+	$(MAKE) --no-print-directory cells domains kit-domains access signoff
 
 clean:
 	rm -rf build

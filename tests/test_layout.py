@@ -309,10 +309,14 @@ def test_lef_macro(tmp_path):
     for port in canvas.circuit.ports:
         assert (rectangles[(port, "Metal1")] ^ region(canvas, "m1", {port})).is_empty()
 
+    # a signal pin's Metal2 is part of the pin
+    assert not region(canvas, "m2", {"Y"}).is_empty()
+    assert (rectangles[("Y", "Metal2")] ^ region(canvas, "m2", {"Y"})).is_empty()
+    assert ("A", "Metal2") not in rectangles
+
     # obstructions
     assert (rectangles[("OBS", "Metal1")] ^ region(canvas, "m1", {"n1"})).is_empty()
-    assert (rectangles[("OBS", "Metal2")] ^ region(canvas, "m2")).is_empty()
-    assert not region(canvas, "m2", {"Y"}).is_empty()
+    assert (rectangles[("OBS", "Metal2")] ^ region(canvas, "m2", {"n1"})).is_empty()
 
 
 def test_tcl_script(tmp_path):

@@ -11,7 +11,7 @@ def main(argv=None):
     build.add_argument("--out", default="build", help="folder for GDS, .mag and logs")
 
     check = commands.add_parser("check", help="run a deck")
-    check.add_argument("deck", choices=["domains"])
+    check.add_argument("deck", choices=["domains", "access"])
     check.add_argument("rest", nargs=argparse.REMAINDER)
 
     args = parser.parse_args(argv)
@@ -21,6 +21,9 @@ def main(argv=None):
     if args.deck == "domains":
         from uccelldecks.decks import domains
         return domains.main(args.rest)
+    if args.deck == "access":
+        from uccelldecks.layout import access
+        return access.main(args.rest)
     return 2
 
 

@@ -36,17 +36,22 @@ def write(canvas):
              f"  SIZE {microns(canvas.width)} BY {microns(ROW_HEIGHT)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     inner_nets = {shape.net for shape in canvas.shapes} - set(circuit.ports) - {None}
     for port in circuit.ports:
-        layer = "m3" if port == "VDDL" else "m1"
+        # A signal pin offers its Metal2 too, because a router that may drop a Via1 only on the Metal1 stub can
+        # find that stub fenced by the cell's own Metal2 tracks.
+        layers = ["m3"] if port == "VDDL" else ["m1"] if port in USES else ["m1", "m2"]
         lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[circuit.directions.get(port, 'B')]} ;",
                   f"    USE {USES.get(port, 'SIGNAL')} ;"]
         if port in USES:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {LAYERS[layer]} ;"]
-        for box in rectangles(metal(canvas, layer, {port})):
-            lines.append("        RECT " + " ".join(microns(v) for v in box) + " ;")
+        lines.append("    PORT")
+        for layer in layers:
+            boxes = rectangles(metal(canvas, layer, {port}))
+            if boxes:
+                lines.append(f"      LAYER {LAYERS[layer]} ;")
+                lines += ["        RECT " + " ".join(microns(v) for v in box) + " ;" for box in boxes]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for layer, nets in (("m1", inner_nets | {"VDDL"}), ("m2", inner_nets | set(circuit.ports))):
+    for layer, nets in (("m1", inner_nets | {"VDDL"}), ("m2", inner_nets | set(USES) & set(circuit.ports))):
         boxes = rectangles(metal(canvas, layer, nets))
         if boxes:
             lines.append(f"    LAYER {LAYERS[layer]} ;")

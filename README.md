@@ -6,6 +6,10 @@ The domains deck checks any GDS for faults between the supply domains, a row cel
 
     uccelldecks check domains lib.gds --supplies VDDH,VDDL
 
+The access check places each cell's LEF in both rows and both mirror images beside kit inverters, one net on each signal pin, and has OpenROAD find its pin access points and route the nets on the platform's tracks and on the block's Metal3 tracks. It fails on a pin without an access point and on any routing violation left:
+
+    uccelldecks check access lef/*.lef
+
 `uccelldecks build` writes the library as build/gds/uccelldecks.gds, with each cell as a top cell.
 
 ## Commands
@@ -13,13 +17,13 @@ The domains deck checks any GDS for faults between the supply domains, a row cel
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment and runs the library job: draws the cells, writes their GDS, LEF and Magic Tcl, and runs the domains deck on the library GDS |
-| `make test` | sets up, runs the unit tests, builds the library, runs the domains deck on it and on the kit's library, and runs `signoff run signoff/uccelldecks.toml` |
+| `make test` | sets up, runs the unit tests, builds the library, runs the domains deck on it and on the kit's library, runs the pin access check, and runs `signoff run signoff/uccelldecks.toml` |
 
 Each step prints its wall time. `.ci/run` calls `make test` with an empty home folder.
 
 ## Tools
 
-The project needs Python 3.11, GNU make, Magic, KLayout, ngspice and Netgen on the path, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, which `make test` prints at the end.
+The project needs Python 3.11, GNU make, Magic, KLayout, ngspice, Netgen and OpenROAD on the path, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts' ihp-sg13g2 platform under `$FLOW_HOME`, and the `signoff` command, which is the project's sign-off. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, which `make test` prints at the end.
 
 ## Layout
 
