@@ -7,16 +7,18 @@ uc_lcfff_x1 captures the D that stood at each clock edge while D changes 560 ps 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* CLK at the generator's pin with the edges of sg13g2_inv_4 driving it in the pgen2 bench at slow and
-* 125 C (20 to 80% in 18.7 ps rising and 14.9 ps falling), edges every 2.5 ns with 50% points from 1 ns
-vclk clk 0 pulse(0 {vdd} {1n - 31p / 2} 31p 25p {2.5n - 31p / 2 - 25p / 2} 5n)
+* CLK at the generator's pin with the slowest edges it is rated for, 100 ps from 20 to 80% (review
+* finding G2), as linear ramps of 100 ps / 0.6, edges every 2.5 ns with 50% points from 1 ns
+.param clk_ramp = {100p / 0.6}
+vclk clk 0 pulse(0 {vdd} {1n - clk_ramp / 2} {clk_ramp} {clk_ramp} {2.5n - clk_ramp} 5n)
 
-* D toggles at every edge, so that every pulse writes the opposite of the stored bit. Flops 0 and 2
-* write a 1 on rising edges and a 0 on falling ones, flops 1 and 3 the reverse.
+* D toggles at every edge for flops 0 and 1, so that every pulse writes the opposite of the stored bit,
+* flop 0 a 1 on rising edges and a 0 on falling ones and flop 1 the reverse. For flops 2 and 3 D changes
+* after every second edge, so that at every other edge the flop already holds D and D changes as P falls.
 vd0 d0 0 pulse({vddl} 0 {1n + data_change - 25p} 50p 50p {2.5n - 50p} 5n)
 vd1 d1 0 pulse(0 {vddl} {1n + data_change - 25p} 50p 50p {2.5n - 50p} 5n)
-vd2 d2 0 pulse({vddl} 0 {1n + data_change - 25p} 50p 50p {2.5n - 50p} 5n)
-vd3 d3 0 pulse(0 {vddl} {1n + data_change - 25p} 50p 50p {2.5n - 50p} 5n)
+vd2 d2 0 pulse({vddl} 0 {3.5n + data_change - 25p} 50p 50p {5n - 50p} 10n)
+vd3 d3 0 pulse(0 {vddl} {3.5n + data_change - 25p} 50p 50p {5n - 50p} 10n)
 
 xpgen p clk vdd 0 uc_pgen2_x1
 cwire p 0 10f

@@ -47,6 +47,10 @@ def figures(output):
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.M)}
 
 
+def printed(output, name):
+    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", output, re.M)]
+
+
 def simulate_all(tmp_path, bench, corner, variants):
     with ThreadPoolExecutor(3) as pool:
         runs = {name: pool.submit(simulate, tmp_path / name, bench, corner, edits) for name, edits in variants.items()}
@@ -62,7 +66,9 @@ def pgen2(tmp_path_factory):
     runs = simulate_all(tmp_path_factory.mktemp("pgen2"), "pgen2", TYPICAL, variants)
     for name, (status, output) in runs.items():
         assert status == 0, f"pgen2 {name} exited with {status}:\n{output[-2000:]}"
-    return {name: figures(output) for name, (_, output) in runs.items()}
+    found = {name: figures(output) for name, (_, output) in runs.items()}
+    found["output"] = runs["base"][1]
+    return found
 
 
 # 10 fF more on P is charged from the generator's supply by each of the two pulses of a clock period,
@@ -95,6 +101,20 @@ def test_pgen2_end_is_the_later_one(pgen2, name, later):
     found = ends(run)
     assert found[later] > found[1 - later] + 10e-12
     assert run["end_ps"] == pytest.approx(found[later] * 1e12, abs=0.01)
+
+
+# Each pulse figure is printed twice, for the generator driven by sg13g2_inv_4 and for the one on 100 ps
+# ramps, whose slower edges end its pulses later.
+def test_pgen2_prints_both_generators(pgen2):
+    output, run = pgen2["output"], pgen2["base"]
+    for name in ("width_ps", "width_max_ps", "height_pct"):
+        assert len(printed(output, name)) == 2
+    widths = sorted([run["ramp_rise_end"] - run["ramp_rise_start"], run["ramp_fall_end"] - run["ramp_fall_start"]])
+    assert printed(output, "width_ps")[1] == pytest.approx(widths[0] * 1e12, abs=0.01)
+    assert printed(output, "width_max_ps")[1] == pytest.approx(widths[1] * 1e12, abs=0.01)
+    assert printed(output, "width_ps")[0] == pytest.approx(min(run["rise_end"] - run["rise_start"],
+                                                               run["fall_end"] - run["fall_start"]) * 1e12, abs=0.01)
+    assert run["ramp_end_ps"] > printed(output, "end_ps")[0] + 10
 
 
 @pytest.fixture(scope="module")
