@@ -189,27 +189,27 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - serious
      - P ends 557 to 692 ps after CLK at slow, and at slow, 125 C and 0.72 V D must hold about 850 to 900 ps after the edge. A scaled capture bench of the reviewer's passed 250 MHz and failed 280 MHz there (350 and 400 MHz at 0.81 V), against the lcfff_fmax row of at least 400 MHz and the plan's estimate of 474 MHz.
      - Replace the estimate by the measured CLK to P delay plus the flop's hold, and shorten the start of the pulse after a falling edge.
-     - Partly closed. On the 17-site generator in ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad the later pulse ends 677.92 ps after CLK at slow and 125 C, and the row pulse_hold, whose lcfff_hold bench changes D 560 ps after each edge, counted no wrong capture at slow and -40, 25 and 125 C. A scratch copy of lcfff_capture on the extracted cells of commit 78613de, with every time scaled to 400 MHz and D a quarter period before each edge, counted no error at slow and 25 and 125 C at both VDDL, and at slow and -40 C none at 0.72 V and 24 at 0.67 V. Those 24 are writes of a 0 that missed their setup. Through its sg13g2_inv_1 at 0.67 V, D at the pin fell 329 ps before the edge of the clock source, and db rose through half of VDDL 558 ps after D, so MN4's gate was still low as the pulse began. fmax stays open for the lcfff bench and the VDDL sweep. Listed.
+     - Partly closed. On the 17-site generator in ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit 8a47d65 the later pulse ends 677.85 ps after CLK at slow and 125 C, and the row pulse_hold, whose lcfff_hold bench changes D 560 ps after each edge with CLK at its 100 ps max_transition, counted no wrong capture at slow and -40, 25 and 125 C. A scratch copy of lcfff_capture on the extracted cells of commit 78613de, with every time scaled to 400 MHz and D a quarter period before each edge, counted no error at slow and 25 and 125 C at both VDDL, and at slow and -40 C none at 0.72 V and 24 at 0.67 V. Those 24 are writes of a 0 that missed their setup. Through its sg13g2_inv_1 at 0.67 V, D at the pin fell 329 ps before the edge of the clock source, and db rose through half of VDDL 558 ps after D, so MN4's gate was still low as the pulse began. fmax stays open for the lcfff bench and the VDDL sweep. Listed.
    * - P3
      - minor
      - At slow and 25 C, CLK high for 100 ps gives a runt of 40%, high for 200 to 400 ps merges both pulses into one of up to 930 ps, and low for 100 ps gives no pulse.
      - A min_pulse_width on CLK, high and low, in the Liberty.
-     - Open. Characterisation. Listed.
+     - Open. Characterisation. The review of the dense generator put the threshold on the 17-site cell at 0.6 to 0.8 ns at slow (G6). Listed.
    * - P4
      - minor
      - At slow and 25 C the wider pulse grows from 461 ps at a CLK slew of 20 ps to 543 ps at 1.8 ns, past the 500 ps row.
-     - A max_transition of about 1 ns on CLK in the Liberty and the SDC, and a pulse bench case at that slew.
-     - Open for the Liberty and SDC. A scratch deck outside the repository drove the CLK pin of the extracted 17-site cell of commit 78613de with straight ramps of 0.02 to 2.5 ns and four flops and 10 fF on P. At slow the narrower pulse was 352 ps at -40 C with a 1.5 ns ramp, its least, and the wider pulse 476 ps at 125 C with a 1 ns ramp and 514 ps with a 2.5 ns ramp. Every peak was at least 100.6% of VDDH. CLK's max_transition in the Liberty is therefore 1 ns, which characterisation sets. Listed.
+     - A max_transition on CLK in the Liberty and the SDC, and a pulse bench case at that slew.
+     - Restated by G2 and G5 of the review of the dense generator. The hold bound sets CLK's max_transition at 100 ps from 20 to 80%, and the pgen2 bench judges a second generator on ramps of that slew. The Liberty and the SDC must carry the limit. Listed.
    * - P5
      - minor
      - With 30 fF of P wiring in place of 10 fF the lower peak falls to 88.6% at slow and 25 C.
      - A max_capacitance on P, which case S1 asks for too.
-     - Open. The block. Listed.
+     - Open. The block. On the 17-site generator 30 fF of P wiring gave a peak of 87.9% and 25 fF 92.7% at slow and -40 C (G7). Listed.
    * - P6
      - minor
      - The generator and its CLK driver take 163 fJ a cycle at typ and 25 C after extraction, 138 fJ in the schematic against 111 fJ for the paper's structure, and the cell grew from 18 to 28 sites.
      - Check the quarter share against the flop's energy row once the lcfff bench exists, and shrink the chain if needed.
-     - Restated. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad the generator and its CLK driver take 188.65 fJ a cycle at typ and 25 C, so a quarter share is 47.16 fJ against the flop's energy row of 120 fJ. The rise over the first cell comes from the long-channel gates of the middle inverters on clkb and slow. The P net with four flops and 10 fF of wiring takes about half of the total, which the chain cannot change. Whether the flop meets its row with this share is judged when the lcfff bench exists. Listed.
+     - Restated. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit 8a47d65 the generator and its CLK driver take 188.63 fJ a cycle at typ and 25 C, so a quarter share is 47.16 fJ against the flop's energy row of 120 fJ. The rise over the first cell comes from the long-channel gates of the middle inverters on clkb and slow. The P net with four flops and 10 fF of wiring takes about half of the total, which the chain cannot change. Whether the flop meets its row with this share is judged when the lcfff bench exists. Listed.
    * - P7
      - minor
      - Comments and documents still described the transmission gate and a two-inverter delay.
@@ -219,7 +219,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
      - Let the devices set the delay, for example with longer channels in the middle inverters.
-     - Closed. The middle inverters of the 17-site generator have 0.36 um channels. At slow the extracted pulses are 0.905 to 0.922 times the schematic's, and a scratch run of the bench deck at slow and -40 C with the cell's wiring capacitors removed gave a narrower pulse of 315.45 ps against 366.08 ps extracted, so the wiring adds 14%. The library document gives the figures under The pulse generator.
+     - Closed. The middle inverters of the 17-site generator have 0.36 um channels. At slow the extracted pulses are 0.905 to 0.922 times the schematic's, and a scratch run of the bench deck at slow and -40 C with the cell's wiring capacitors removed gave a narrower pulse of 315.45 ps against 366.08 ps extracted, so the wiring lengthens it by 16.0%. The library document gives the figures under The pulse generator.
 
 Review of the revision after the first cells
 --------------------------------------------
@@ -244,7 +244,7 @@ The plan's latest review read the revision that added the section on layout dens
      - serious
      - At slow, 125 C and VDDL 0.72 V the first generator passed 250 MHz and failed 280 MHz with D a quarter period early. At 400 MHz D changes 625 ps after each edge, before that generator's pulse ended 557 to 692 ps after the edge. The VDDL picker judged only captures at 100 MHz.
      - CLK to P falling plus the flop's hold is at most 560 ps at slow, 125 C and the slow corner's VDDL. The picker also judges write_margin and, once the lcfff bench exists, fmax and dq.
-     - Met for the generator. The row pulse_hold holds the 560 ps, and on the 17-site generator it counted no wrong capture at slow and three temperatures in ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit ae37fad. Scratch copies of its decks put CLK to P falling plus the hold between 480 and 500 ps at slow and 125 C. The picker's part belongs to the VDDL sweep. Listed there.
+     - Met for the generator with CLK edges of up to 100 ps, the max_transition that G2 of the review of the dense generator sets. The row pulse_hold holds the 560 ps with CLK at that slew, and scratch copies of its deck put CLK to P falling plus the hold between 550 and 560 ps at slow and 125 C. The library document gives the runs under The pulse generator. The picker's part belongs to the VDDL sweep. Listed there.
    * - H3
      - serious
      - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
@@ -479,3 +479,69 @@ Extracted, its pulses were narrower than the schematic's, 224 to 243 ps at slow,
 The next sizing takes longer channels in the middle inverters and is judged on the extracted cell and on the schematic with pre_layout=0. An edit of the trial's extracted netlist with those channels at 0.24 um gave 278 and 290 ps at 93.4% at slow and -40 C, which is still short of the write margin. The pulse must be about 340 ps wide at slow and -40 C and end early enough at slow and 125 C for the limit of finding H2, so the width should come from the delay chain while the XNOR and driver stay strong. Until then the generator keeps its 28 sites against the 18 of the architecture, and findings P2, P6 and P8 stay open.
 
 The library adopted the next sizing with 0.36 um channels in the middle inverters, drawn in 17 sites on the trial's layout. The library document gives its figures under The pulse generator.
+
+Review of the dense pulse generator
+-----------------------------------
+
+One reviewer who had no part in the change read the 17-site uc_pgen2_x1, the pgen2 and lcfff_hold benches and the library document at commit ae37fad, and ran them with ngspice-45 on the extracted netlists that signoff 1.6c wrote and with OpenROAD 26Q2 in scratch decks outside the repository. The reviewer found the drawn checks and the pulse rows met, no glitch on P for CLK slews of 20 ps to 2.5 ns, a narrower pulse of at least 353.2 ps at slow with a 1 ns CLK slew, 1.31 times the flop's least write width, and an energy that stays steady from cycle to cycle. Its findings and what covers each follow. The project's runs named in the table are ``make access`` and ``signoff run signoff/uccelldecks.toml`` with signoff 1.6c at the commits given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - status
+   * - G1
+     - serious
+     - OpenROAD's detailed router found no access point for CLK of uc_pgen2_x1 (DRT-0073), and with a VDDL rail on Metal3 left spacing violations on Metal3. The CLK stub of Metal1 has clkd's Metal2 track across it and CLK's own Metal2 track under it, and the LEF gave both to the router as obstructions.
+     - A signal pin's LEF port holds its own net's Metal2 as well as its Metal1. A check places every cell in both rows and both mirror images beside kit inverters and has OpenROAD find the access points and route every signal pin.
+     - Closed. ``uccelldecks check access`` runs in ``make test`` on the platform's tracks and on the block's Metal3 tracks of finding R11. At commit 9c272f8 it reached every pin and routed with no violation left. The same check on the LEFs of commit ee98e61 reported DRT-0073 for CLK of uc_pgen2_x1 and P of uc_lcfff_x1 in the R0 and MY places. tests/test_access.py keeps the fenced CLK pin as a failing case.
+   * - G2
+     - serious
+     - The lcfff_hold bench drove CLK with the 19 and 15 ps edges of sg13g2_inv_4. The bound of H2 failed from CLK edges of 120 ps from 20 to 80% at slow and 125 C, where the later end grew from 677 ps to 712 ps at 100 ps, 793 ps at 300 ps and 969 ps at 1 ns. After a falling edge clkb rises 58 ps after CLK, y falls 86 ps later, and P falls 172 ps after y through MN8 of 0.84 um.
+     - Set CLK's max_transition from the hold budget and run pulse_hold at that slew, or speed up the falling-edge path.
+     - Met at a max_transition of 100 ps. lcfff_hold and the second generator of the pgen2 bench take CLK on linear ramps of that slew. At commit 8a47d65 the row pulse_hold counted no wrong capture, and scratch copies put the bound between 550 and 560 ps at slow and 125 C, less than 10 ps inside it. A faster falling-edge path was not tried, because it also narrows the pulse, and write_margin_low_vddl stands at 1.357 against its 1.25. The Liberty and the block's SDC must carry the max_transition. Listed.
+   * - G3
+     - minor
+     - lcfff_hold toggled D at every edge, so it never changed D while P fell on a flop that already held D. That case needs about 20 ps more hold, 515 to 520 ps against 495 to 500 ps at slow, 125 C and VDDL 0.72 V.
+     - Flops 2 and 3 take D that changes after every second edge.
+     - Closed. The bench's flops 2 and 3 change D after every second edge, and the row pulse_hold holds at commit 8a47d65.
+   * - G4
+     - minor
+     - No row holds the architecture's bound of 1.15 times the schematic's pulse width at slow. Against the schematic with pre_layout=0 the extracted generator's ratios were 1.141 and 1.120 at -40 C, 1.142 and 1.118 at 25 C and 1.135 and 1.109 at 125 C.
+     - A ratio figure printed by a bench that runs both netlists, as lcfff_write does for the write widths.
+     - Open. Listed.
+   * - G5
+     - minor
+     - The slews of P4 were 0 to 100% ramps. From 20 to 80%, a 1 ns slew gave a wider pulse of 491.0 ps at slow and 125 C, 1.5 ns 514.1 ps and 2.5 ns 563.8 ps, and sg13g2_inv_1 driving 150 fF, a 997 ps slew, 494.0 ps.
+     - A pgen2 bench case at CLK's max_transition.
+     - Closed. The second generator of the pgen2 bench runs on 100 ps ramps from 20 to 80%, and the pulse rows judge its widths and height.
+   * - G6
+     - minor
+     - P3 on the 17-site cell. A CLK pulse must last at least 0.6 to 0.8 ns at slow and 0.4 to 0.6 ns at typ, high and low, for two full pulses.
+     - A min_pulse_width of 0.8 ns on CLK, high and low, in the Liberty.
+     - Open. Characterisation. Listed under P3.
+   * - G7
+     - minor
+     - P5 on the 17-site cell. At slow and -40 C a P wiring of 30 fF gave a peak of 87.9% and 25 fF 92.7%.
+     - A max_capacitance on P of four flops and 25 fF.
+     - Open. Characterisation and the block. Listed under P5.
+   * - G8
+     - note
+     - The library document said that devices with pre_layout=0 have no drain areas, and that the wiring adds 14% to the pulse, which is its share of the extracted width.
+     - Correct the text.
+     - Closed. The document gives the areas that the model takes from the width and a lengthening of 16.0%.
+   * - G9
+     - note
+     - On slow falling CLK edges y dips to 81.7% of VDDH between pulses.
+     - None needed, because P stays below 60 mV.
+     - Closed without change.
+   * - G10
+     - note
+     - OpenROAD found no access point for P of uc_lcfff_x1 either.
+     - As G1.
+     - Closed with G1.
+
