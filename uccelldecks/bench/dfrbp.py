@@ -1,0 +1,20 @@
+import sys
+
+from uccelldecks.bench.flop import Flop, main
+
+DFRBP = Flop(
+    bench="dfrbp",
+    cell="sg13g2_dfrbp_1",
+    pins="{q} qn{index} {clock} {d} vddcell vddcell 0",
+    supplies=(("vddcell", "vdd"),),
+    storage=(("net5", True), ("net2", False)),
+    double_edge=False,
+    generator=False,
+    clock_level="vdd",
+    data_level="vdd",
+    rate_mhz=200.0,
+    window_ps=(-450.0, 50.0),
+)
+
+if __name__ == "__main__":
+    sys.exit(main(DFRBP))
