@@ -352,7 +352,7 @@ def delay_timing(flop, windows):
     early = NEIGHBOUR_PS - min(0.0, *(low for low, _ in windows.values()))
     rise = SETTLE_PS + early
     edges = {"rise": rise, "fall": rise + read + early}
-    return edges, read, max(edges[edge] for edge in flop.edges) + read
+    return edges, read, max(edges[case.split("_on_")[1]] for case in windows) + read
 
 
 # One flop a trial on four flops a clock driver (and generator), as in the workload. D holds the
@@ -542,6 +542,20 @@ def search_windows(flop, figures):
     return windows
 
 
+def delay_figures(least, arrivals):
+    figures = {}
+    for case, found in least.items():
+        figures[f"dq_{case}_ps"] = found.delay_ps
+        figures[f"arrival_{case}_ps"] = arrivals[Trial(case, found.offset_ps)]
+
+        # a neighbour that failed to capture has no delay to print
+        for side, value in (("early", found.early_ps), ("late", found.late_ps)):
+            if value is not None:
+                figures[f"dq_{case}_{side}_ps"] = value
+    figures["dq_ps"] = max(found.delay_ps for found in least.values())
+    return figures
+
+
 def highest_rate(passes, low, high, steps):
     if steps < 1 or not 0 < low < high:
         raise BenchError("a bisection needs at least one step and a range of low below high")
@@ -574,15 +588,7 @@ def measure(setting, flop):
     windows = search_windows(flop, figures)
     delays = Delays(setting, flop, windows)
     least = least_delays(delays, windows, SEARCH_EVALUATIONS, NEIGHBOUR_PS)
-    for case, found in least.items():
-        figures[f"dq_{case}_ps"] = found.delay_ps
-        figures[f"arrival_{case}_ps"] = delays.arrivals[Trial(case, found.offset_ps)]
-
-        # a neighbour that failed to capture has no delay to print
-        for side, value in (("early", found.early_ps), ("late", found.late_ps)):
-            if value is not None:
-                figures[f"dq_{case}_{side}_ps"] = value
-    figures["dq_ps"] = max(found.delay_ps for found in least.values())
+    figures.update(delay_figures(least, delays.arrivals))
 
     figures["fmax_mhz"] = highest_rate(lambda rate: pattern(rate, workload=False)["errors"] == 0, *FMAX_RANGE_MHZ,
                                        FMAX_STEPS)
