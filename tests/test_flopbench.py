@@ -502,7 +502,8 @@ def pattern_run(setting, name):
 
 # 50 fF more on each Q is charged from the flop's supplies once for each rise of Q, which comes every
 # other clock cycle in the workload, so each flop's energy a cycle grows by C V^2 / 2 and no other part
-# grows. energy_fj at 100 MHz is power_uw within 1% (review finding R10).
+# grows. The increment came within 0.1% of C V^2 / 2 on the schematic at typ. energy_fj at 100 MHz is
+# power_uw within 1% (review finding R10).
 def test_energy_per_added_load(tmp_path, monkeypatch):
     setting = schematic(tmp_path, TYPICAL, monkeypatch)
     runs = {"base": pattern_run(setting, "base")}
@@ -513,7 +514,7 @@ def test_energy_per_added_load(tmp_path, monkeypatch):
         base, load = (started[name].result() for name in ("base", "load"))
     assert base["errors"] == load["errors"] == 0
     added = 50e-15 * TYPICAL["vdd"] ** 2 / 2 * 1e15
-    assert load["energy_cell_fj"] - base["energy_cell_fj"] == pytest.approx(added, rel=0.05)
+    assert load["energy_cell_fj"] - base["energy_cell_fj"] == pytest.approx(added, rel=0.01)
     for part in ("clock", "generator", "data"):
         assert load[f"energy_{part}_fj"] == pytest.approx(base[f"energy_{part}_fj"], rel=0.02)
     for run in (base, load):
@@ -533,7 +534,8 @@ print {vectors}
 
 
 # A DC operating point of one flop in each D/Q state, P held at 0 V and the state given by .nodeset,
-# against the leakage that the bench reads after its idle transient. The states differ by 6% and more.
+# against the leakage that the bench reads after its idle transient. The two closest states differ by 1%
+# at slow and 125 C, and the two runs agreed to 0.001% there.
 def test_leakage_against_operating_point(tmp_path, monkeypatch):
     setting = schematic(tmp_path, SLOW_HOT, monkeypatch)
     figures = flop.leakage(setting, LCFFF)
@@ -554,7 +556,7 @@ def test_leakage_against_operating_point(tmp_path, monkeypatch):
     for index, (data, stored) in enumerate(flop.STATES):
         assert float(printed[f"v(q{index})"]) == pytest.approx(SLOW_HOT["vdd"] * stored, abs=0.01)
         power = -(float(printed[f"i(vvdd{index})"]) * SLOW_HOT["vdd"] + float(printed[f"i(vvddl{index})"]) * SLOW_HOT["vddl"])
-        assert figures[f"leak_d{data}q{stored}_nw"] == pytest.approx(power * 1e9, rel=0.02)
+        assert figures[f"leak_d{data}q{stored}_nw"] == pytest.approx(power * 1e9, rel=0.002)
 
 
 PLAIN = """one falling D before the rising edge of uc_lcfff_x1
@@ -580,7 +582,7 @@ cq0 q0 0 50f
 
 
 # The search for a falling D on the rising edge at typ, against a deck of its own with D falling at the
-# offset found. The least delays of the other sense and edge lie 11 ps and more away.
+# offset found. On the schematic the least delays of the other sense and edge lie 11 ps and more away.
 def test_least_delay_against_plain_transient(tmp_path, monkeypatch):
     setting = schematic(tmp_path, TYPICAL, monkeypatch)
     windows = {"fall_on_rise": (-150.0, 350.0)}
@@ -596,5 +598,5 @@ def test_least_delay_against_plain_transient(tmp_path, monkeypatch):
     deck.write_text(PLAIN.format(header=setting.header, cells=setting.netlist, edge_start=edges["rise"] - 25,
                                  data_start=change - 25, data_end=change + 25, idle=idle, stop=edges["rise"] + 2501))
     values = flop.measures(flop.simulate(deck), ["dq", "arrival"])
-    assert found.delay_ps == pytest.approx(values["dq"] * 1e12, abs=1.0)
-    assert delays.arrivals[Trial("fall_on_rise", found.offset_ps)] == pytest.approx(values["arrival"] * 1e12, abs=1.0)
+    assert found.delay_ps == pytest.approx(values["dq"] * 1e12, abs=0.5)
+    assert delays.arrivals[Trial("fall_on_rise", found.offset_ps)] == pytest.approx(values["arrival"] * 1e12, abs=0.5)
