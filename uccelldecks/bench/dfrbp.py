@@ -13,6 +13,7 @@ DFRBP = Flop(
     clock_level="vdd",
     data_level="vdd",
     rate_mhz=200.0,
+    # the setup knee lay 110 ps before CLK in a sweep on the schematic at typ, and lies further out at slow
     window_ps=(-450.0, 50.0),
 )
 
