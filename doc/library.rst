@@ -260,7 +260,7 @@ D-to-Q and the input inverter of uc_lcfff_x1
 
 The input inverter drives db, the gate net of MN4, so db's rise after a falling D sets how early D must fall before a pulse. db runs on one Metal2 track from the island's drain to a pad over the drain of MN10, where MN4's two fingers join on a poly bar over their strip. P, whose contact stood in that row, drops from a pad under X's line to a Metal2 track just above db's. In the netlist of the section above the wiring capacitors on db sum to 1.07 fF with 0.47 fF of it to VSS, against 2.05 and 1.37 fF at commit 666337b, where db ran on Metal1 and Metal2 beside the VSS rail from MN10 at the left edge. MP10 is 0.7 um wide and MN10 0.3 um. A wider MP10 holds db harder against the charge that n3 and P couple into it as a pulse begins, which slows the extracted write of a 0 more than the schematic's. On two drafts of this layout with MP10 drawn as two fingers of 0.5 um and of 0.4 um, the two lcfff_write commands of the section above put the extracted write of a 0 at 1.319 and 1.304 times the schematic's.
 
-The lcfff bench, whose dq_ps the specification's lcfff_dq row holds to at most 800 ps at slow, is not built yet. Until it is, the figures below are a scratch measurement. A deck outside the repository (ngspice-45) simulates one uc_lcfff_x1 on the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcfff_x1`` writes, or on the schematic, with the kit's ss models at 125 C, VDDH 1.08 V and VDDL 0.72 V. An sg13g2_inv_1 on VDDL drives D from a 50 ps ramp, and Q drives 50 fF. P is a trapezoid 406.76 ps wide at 50% of VDDH, with a rise of 151.07 ps and a fall of 199.48 ps from 10 to 90% and a peak of 100.3% of VDDH, which is the narrower pulse that lcfff_write measured at slow and 125 C on the extracted cell of commit 666337b. The flop starts holding the opposite bit, with .ic setting S and Qb and holding X at VDDH. The deck moves the start of the inverter's input ramp in 25 ps steps from 894 ps before P crosses 50% to 506 ps after it, and takes the least time from D at 50% of VDDL to Q at 50% of VDDH among the steps after which Q ends within 10% of the written rail 3 ns after the pulse.
+The specification's lcfff_dq row holds the lcfff bench's dq_ps to at most 800 ps, and the section Benches of uc_lcfff_x1 and sg13g2_dfrbp_1 gives its figures. The figures below are a scratch measurement of one flop on a trapezoid pulse, made before the bench. A deck outside the repository (ngspice-45) simulates one uc_lcfff_x1 on the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcfff_x1`` writes, or on the schematic, with the kit's ss models at 125 C, VDDH 1.08 V and VDDL 0.72 V. An sg13g2_inv_1 on VDDL drives D from a 50 ps ramp, and Q drives 50 fF. P is a trapezoid 406.76 ps wide at 50% of VDDH, with a rise of 151.07 ps and a fall of 199.48 ps from 10 to 90% and a peak of 100.3% of VDDH, which is the narrower pulse that lcfff_write measured at slow and 125 C on the extracted cell of commit 666337b. The flop starts holding the opposite bit, with .ic setting S and Qb and holding X at VDDH. The deck moves the start of the inverter's input ramp in 25 ps steps from 894 ps before P crosses 50% to 506 ps after it, and takes the least time from D at 50% of VDDL to Q at 50% of VDDH among the steps after which Q ends within 10% of the written rail 3 ns after the pulse.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +285,120 @@ The lcfff bench, whose dq_ps the specification's lcfff_dq row holds to at most 8
 In the same deck a copy of the extracted netlist with MN10 at 0.5 um in place of 0.3 um gave 771.9 ps for a rising D and 792.1 ps for a falling D, so MN10 stays at 0.3 um.
 
 In the extracted netlist of this revision the wiring capacitors on D sum to 1.84 fF, against 2.29 fF at commit 666337b, which outweighs the 0.2 um of gate that MP10 adds. A scratch run at ss and 125 C that ramps D from 0 to 0.72 V in 100 ps with P low finds a charge over swing at D for a rising D of 5.74 fF for the extracted cell holding a 0 and 4.77 fF holding a 1, against 5.96 and 4.97 fF at commit 666337b.
+
+Benches of uc_lcfff_x1 and sg13g2_dfrbp_1
+-----------------------------------------
+
+The lcfff and dfrbp benches measure the figures of the specification's lcfff and dfrbp rows on the paper's workload. Each is a command bench in signoff/benches.toml, ``python -m uccelldecks.bench.lcfff`` and ``python -m uccelldecks.bench.dfrbp``, which writes its own ngspice decks on the models and netlists that signoff gives it and runs them one at a time on one core. Both benches take their workload and methods from uccelldecks.bench.flop. A flop description there names the cell, its pin order, its supplies, its storage nodes, its active edges, its clocking and its search window, so that uc_lcsa_x1 needs one more description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - item
+     - lcfff
+     - dfrbp
+   * - flops
+     - four uc_lcfff_x1
+     - four sg13g2_dfrbp_1 with RESET_B at VDDH
+   * - clock net
+     - sg13g2_inv_4 drives one uc_pgen2_x1, whose P with 10 fF of wiring reaches the four flops
+     - sg13g2_inv_4 drives CLK of the four flops with 10 fF of wiring
+   * - D
+     - an sg13g2_inv_1 on VDDL for each flop
+     - an sg13g2_inv_1 on VDDH for each flop
+   * - load
+     - 50 fF on each Q
+     - 50 fF on each Q
+   * - clock
+     - 100 MHz, both edges capture
+     - 200 MHz, the rising edge captures
+   * - start state
+     - S and Qb set with .ic
+     - net5 and net2 of the kit's netlist set with .ic
+
+The pattern runs 16 clock cycles. Each D changes a quarter period before an edge at every other capture, so it toggles at half of the captures. Two flops change before rising edges and, in the double-edge flop, the other two before falling edges. Flops 1 and 3 take the complement of flops 0 and 2. Each flop starts holding the pattern's last bit, so that the 16 cycles repeat. A capture is correct when Q lies within 10% of VDDH of the rail that D stood at, as the next edge leaves the clock source. The clock driver, the generator and the data drivers have supplies of their own, and a quarter of each is charged to each flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - figure
+     - method
+   * - errors
+     - wrong captures of the pattern at the bench's clock rate
+   * - power_uw
+     - average power from every supply over 16 whole clock periods, per flop
+   * - energy_fj
+     - energy from every supply over the same periods, per clock cycle and flop, also printed by part as energy_cell_fj, energy_clock_fj, energy_generator_fj and energy_data_fj
+   * - leak_nw
+     - the largest of the four D/Q states with the clock source idle and the clock pin low, from the flop's own supplies, plus a quarter of the generator's leakage; each state is printed as leak_dDqQ_nw
+   * - dq_ps
+     - the least delay from D at 50% of its supply to Q at 50% of VDDH over the D arrival time, taken for a rising and a falling D at each active edge and reported as the worst of those minima
+   * - fmax_mhz
+     - the highest clock rate at which every capture of the pattern is correct, by bisection in 10 steps between 50 MHz and 3 GHz
+
+The 16 periods of power_uw and energy_fj start midway between the edge before the first one and the first change of D, so that each change of D and each edge falls in them once. energy_fj times the clock rate is power_uw. The leakage is averaged from 50 to 100 ns of an idle transient that starts from the stated states. An operating point of the same circuit with .nodeset in their place settled every flop at Q = 0 V in gmin stepping.
+
+A golden-section search of eight evaluations finds the least D-to-Q of each case, and counts a failed capture as an infinite delay. Its window is set about the edge at the clock pin, which is P rising for uc_lcfff_x1 and CLK rising for sg13g2_dfrbp_1. It runs from 200 ps before to 300 ps after that edge for uc_lcfff_x1, and from 450 ps before to 50 ps after it for sg13g2_dfrbp_1. The bench shifts the window by the delays from the clock source to the pin and from the data source to D that the pattern run measured, so that it stays about the edge at every corner and VDDL. Those delays are printed as clock_rise_delay_ps, clock_fall_delay_ps, data_rise_delay_ps and data_fall_delay_ps. Each step of the search is one transient of about 6 ns for uc_lcfff_x1 and 4 ns for sg13g2_dfrbp_1 with time steps of at most 2 ps, on a group of four flops with its own clock driver and generator and one flop for each case. Q is read half a capture spacing after its edge. The 500 ps window leaves a last bracket of 17 ps. The bench then runs each case 20 ps before and after the point found, prints those delays as dq_CASE_early_ps and dq_CASE_late_ps, and fails unless the point found is no greater than either, as review finding R17 asks. A neighbour that does not capture counts as greater and is not printed. arrival_CASE_ps gives the arrival of D at the point found, from the edge at the clock pin. In uc_lcfff_x1 the delay is nearly flat while P is high. In a scratch sweep on the schematic at typ, not in the repository, a falling D before the rising edge had two shallow minima of 416.75 and 416.46 ps with D arriving 124 ps apart, and the search may stop at either.
+
+The runs of the fmax bisection judge captures alone and take steps of up to a 200th of the period, but no less than 10 ps, where the pattern run takes 10 ps. At 50 MHz and slow on the extracted cells, the longer steps ran the pattern five to six times faster and read every capture within 1 uV of 10 ps steps, in copies of the bench's decks run outside it.
+
+tests/test_flopbench.py checks each figure that signoff does not simulate again against a second simulation on the schematics. Adding 50 fF to each Q raised energy_cell_fj by 35.98 fJ at typ, against C V^2 / 2 = 36.00 fJ for a Q that rises every other cycle, and left the other parts within 0.01%. A DC operating point of one flop in each D/Q state with P at 0 V matched the bench's leakage at slow within 0.001%. A plain transient with D falling at the offset that the search found for a falling D before the rising edge gave the same 416.73 ps at typ. The tests also run the search and the bisection on made-up functions.
+
+The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrbp -j 2`` with signoff 1.6c at commit 27e9652, on the extracted netlists of the cells that ``make cells`` built, with the run time of each bench at each corner. signoff ran the two corners of a bench side by side on two cores, and the whole command took 9 min 27 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - figure
+     - lcfff typ
+     - lcfff slow
+     - dfrbp typ
+     - dfrbp slow
+     - row
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - dfrbp_errors at most 0, not judged by signoff (below)
+   * - power_uw
+     - 11.016
+     - 8.8078
+     - 13.587
+     - 10.984
+     - lcfff_power at most 12, met
+   * - energy_fj
+     - 110.03
+     - 87.959
+     - 67.868
+     - 54.843
+     - lcfff_energy at most 120, met
+   * - leak_nw
+     - 0.56434
+     - 2.2798
+     - 0.59237
+     - 3.1372
+     - lcfff_leak at most 5, met
+   * - dq_ps
+     - 486.44
+     - 805.86
+     - 478.98
+     - 779.26
+     - lcfff_dq at most 800, missed at slow
+   * - fmax_mhz
+     - 631.93
+     - 401.46
+     - 1792.9
+     - 1130.3
+     - lcfff_fmax at least 400, met
+   * - run time (s)
+     - 299
+     - 339
+     - 199
+     - 224
+     - review finding R18 allows 10 minutes on two cores
+
+The worst D-to-Q of uc_lcfff_x1 at slow is a falling D before the falling clock edge. The other cases there gave 778.34 ps for a rising D and 784.45 ps for a falling D before the rising edge, and 791.15 ps for a rising D before the falling edge. At typ, the generator's and the clock driver's shares of energy_fj are 42.378 and 4.6831 fJ, whose sum lies within 0.3% of the quarter of the pgen2 bench's energy given under The pulse generator. signoff reports dfrbp_errors as not measured, because a binding row may not rest on a bench that holds only kit cells, although the bench prints the count.

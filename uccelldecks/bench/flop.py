@@ -183,8 +183,9 @@ def pattern_deck(setting, flop, rate_mhz, workload=True):
         first = bit(index, -1)
         lines += ["", *flop_lines(flop, index, net, pwl(flop, first, changes), first)]
 
-    # Runs of the fmax search judge captures alone, and take longer steps where nothing switches.
-    # At 50 MHz steps of up to 100 ps ran six times faster and read the same captures.
+    # Runs of the fmax search judge captures alone, and take longer steps where nothing switches. At
+    # 50 MHz and slow, steps of up to 100 ps ran five to six times faster than 10 ps steps and read every
+    # capture within 1 uV of them.
     maximum = PATTERN_STEP_PS if workload else max(PATTERN_STEP_PS, clock.period_ps / FMAX_STEPS_PER_PERIOD)
     start, end = clock.window
     lines += ["", transient(PATTERN_STEP_PS, clock.stop_ps, maximum)]
