@@ -344,7 +344,7 @@ A golden-section search of eight evaluations finds the least D-to-Q of each case
 
 The runs of the fmax bisection judge captures alone and take steps of up to a 200th of the period, but no less than 10 ps, where the pattern run takes 10 ps. At 50 MHz and slow on the extracted cells, the longer steps ran the pattern five to six times faster and read every capture within 1 uV of 10 ps steps, in copies of the bench's decks run outside it.
 
-tests/test_flopbench.py checks each figure that signoff does not simulate again against a second simulation on the schematics. Adding 50 fF to each Q raised energy_cell_fj by 35.98 fJ at typ, against C V^2 / 2 = 36.00 fJ for a Q that rises every other cycle, and left the other parts within 0.01%. A DC operating point of one flop in each D/Q state with P at 0 V matched the bench's leakage at slow within 0.001%. A plain transient with D falling at the offset that the search found for a falling D before the rising edge gave the same 416.73 ps at typ. The tests also run the search and the bisection on made-up functions.
+tests/test_flopbench.py checks each figure that signoff does not simulate again against a second simulation on the schematics. Adding 50 fF to each Q raised energy_cell_fj by 35.90 fJ at typ over the eight cycles that the test runs, and by 35.98 fJ over the bench's 16 cycles in the same test at commit a521eb0, against C V^2 / 2 = 36.00 fJ for a Q that rises every other cycle. It left the other parts of the energy within 0.01%. A DC operating point of one flop in each D/Q state with P at 0 V matched the bench's leakage at slow within 0.001%. A plain transient with D falling at the offset that the search found for a falling D before the rising edge gave the same 416.73 ps at typ. The tests also run the search and the bisection on made-up functions.
 
 The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrbp -j 2`` with signoff 1.6c at commit 27e9652, on the extracted netlists of the cells that ``make cells`` built, with the run time of each bench at each corner. signoff ran the two corners of a bench side by side on two cores, and the whole command took 9 min 27 s.
 

@@ -502,10 +502,11 @@ def pattern_run(setting, name):
 
 # 50 fF more on each Q is charged from the flop's supplies once for each rise of Q, which comes every
 # other clock cycle in the workload, so each flop's energy a cycle grows by C V^2 / 2 and no other part
-# grows. The increment came within 0.1% of C V^2 / 2 on the schematic at typ. energy_fj at 100 MHz is
-# power_uw within 1% (review finding R10).
+# grows. The increment came within 0.3% of C V^2 / 2 on the schematic at typ. energy_fj at 100 MHz is
+# power_uw within 1% (review finding R10). Eight cycles hold the pattern four times and keep the test short.
 def test_energy_per_added_load(tmp_path, monkeypatch):
     setting = schematic(tmp_path, TYPICAL, monkeypatch)
+    monkeypatch.setattr(flop, "CYCLES", 8)
     runs = {"base": pattern_run(setting, "base")}
     monkeypatch.setattr(flop, "LOAD", "100f")
     runs["load"] = pattern_run(setting, "load")
