@@ -20,7 +20,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - With D placed a quarter period before the clock edge, dq_ps measures the bench and not the cell, so the ratio to sg13g2_dfrbp_1 comes out about the same for any design.
      - dq_ps is the least D-to-Q delay over the D arrival time, worst over data sense and clock edge. The quarter-period placement is kept for errors, power and fmax only.
      - The dfrbp bench at typ gives dq_ps below a quarter period and within 5% of a second simulation (setup at the knee plus CLK to Q into 50 fF).
-     - Open. Characterisation and benches.
+     - Partly closed. dq_ps is the least D-to-Q over the D arrival time in the lcfff and dfrbp benches. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit 6eb1380 the dfrbp bench gave 478.98 ps at typ, below the quarter period of 1250 ps. The second simulation of setup at the knee plus CLK to Q has not been run for sg13g2_dfrbp_1. Listed under the goal lcfff_vs_dfrbp_dq.
    * - R2
      - serious
      - ORFS buffers ports by default on ihp-sg13g2, so every VDDL input port gets a VDDH kit buffer whose PMOS sees VDDL. Repair and clock tree synthesis can add more on the VDDL clock of uc_lcsa_x1. The block then converts nothing, and the domain fault sits in a kit cell.
@@ -74,7 +74,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - The energy row allowed 200 fJ a cycle, which is 20 uW at 100 MHz, while the power row allows 12 uW, so the energy row could never bind.
      - lcfff_energy is 120 fJ a cycle.
      - A test holds energy_fj times the clock rate to power_uw within 1%.
-     - Open. Characterisation and benches.
+     - Closed. lcfff_energy is 120 fJ. In the signoff run at commit 6eb1380 energy_fj at typ was 110.03 fJ, which at 100 MHz is 11.003 uW against a power_uw of 11.016 uW. tests/test_flopbench.py holds power_uw to energy_fj times the clock rate.
    * - R11
      - serious
      - In a prototype block on the platform's 0.48 um Metal3 grid, a 0.30 um VDDL rail at each row centre blocked two of 7.9 tracks a row (25% of Metal3), because the row height is no multiple of the grid.
@@ -116,13 +116,13 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - A bisection on capture converges on the setup failure edge, where D-to-Q is 35 to 90 ps above its minimum, beyond the tolerance of R1's check. For the latch both ends of the range pass, and single-edge flops capture nothing on the falling edge.
      - A golden-section search of eight evaluations finds the least D-to-Q over passing arrival times. The latch's D edge may cross into the pulse, and single-edge flops use the active edge only.
      - The bench prints D-to-Q at the point found and 20 ps either side, and the point found is the least of the three.
-     - Open. Characterisation and benches.
+     - Partly closed. The lcfff and dfrbp benches take eight evaluations of a golden-section search and check that the point found is no greater than its neighbours 20 ps either side. The check proves only a local least, and the latch's D-to-Q has two shallow minima 0.3 ps apart at typ on the schematic. The lcsa bench is not built.
    * - R18
      - serious
      - Running rows that share one deck at each temperature reruns the fmax and dq searches too. That is about 5.3 min a run at 0.16 s a simulated ns and 63 min on one core for lcfff, lcsa and dfrbp, past the 25 minute budget of the signoff step.
      - Capture rows move to their own benches (lcfff_capture, lcsa_capture), which alone run at three temperatures. The pattern is 16 cycles, fmax takes 10 bisection steps, and dq takes the search of R17 on short windows.
      - Each CI step prints its wall time, and every bench at every corner and temperature finishes within 10 minutes on two cores.
-     - Open. Characterisation and benches.
+     - Partly closed. ``signoff sim signoff/uccelldecks.toml lcfff dfrbp -j 2`` at commit 27e9652 ran both benches at both corners in 9 min 27 s on two cores, the slowest single run 339 s. The lcsa bench is not built.
    * - R19
      - minor
      - The plan moved the swept VDDL into the lock, which the project cannot edit. The picker also judged uc_lcsa_x1 at low-VDDL points that no row judges, so the rival cell could set VDDL.

@@ -490,14 +490,14 @@ def schematic(folder, corner, monkeypatch):
     return Setting(folder, str(header), str(cells), corner["vdd"])
 
 
-def pattern_run(setting, name):
+def pattern_run(setting, name, cell=LCFFF):
     deck = setting.directory / f"{name}.sp"
-    deck.write_text(flop.pattern_deck(setting, LCFFF, LCFFF.rate_mhz))
-    clock = flop.timing(LCFFF, LCFFF.rate_mhz)
-    names = [f"{kind}_{source}" for source, _, _ in flop.sources(LCFFF) for kind in ("level", "current", "charge")]
+    deck.write_text(flop.pattern_deck(setting, cell, cell.rate_mhz))
+    clock = flop.timing(cell, cell.rate_mhz)
+    names = [f"{kind}_{source}" for source, _, _ in flop.sources(cell) for kind in ("level", "current", "charge")]
     names += [f"q{index}_{capture}" for index in range(flop.FLOPS) for capture in range(clock.captures)]
-    names += flop.delay_names(LCFFF)
-    return lambda: flop.pattern_figures(LCFFF, clock, flop.measures(flop.simulate(deck), names), setting.vdd)
+    names += flop.delay_names(cell)
+    return lambda: flop.pattern_figures(cell, clock, flop.measures(flop.simulate(deck), names), setting.vdd)
 
 
 # 50 fF more on each Q is charged from the flop's supplies once for each rise of Q, which comes every
@@ -601,3 +601,13 @@ def test_least_delay_against_plain_transient(tmp_path, monkeypatch):
     values = flop.measures(flop.simulate(deck), ["dq", "arrival"])
     assert found.delay_ps == pytest.approx(values["dq"] * 1e12, abs=0.5)
     assert delays.arrivals[Trial("fall_on_rise", found.offset_ps)] == pytest.approx(values["arrival"] * 1e12, abs=0.5)
+
+
+# signoff does not judge the row dfrbp_errors, because its bench holds only kit cells, so this test stands
+# in for it on the kit's netlist of sg13g2_dfrbp_1 at both corners.
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW_HOT], ids=["typ", "slow"])
+def test_dfrbp_captures_the_workload(tmp_path, monkeypatch, corner):
+    setting = schematic(tmp_path, corner, monkeypatch)
+    monkeypatch.setattr(flop, "CYCLES", 8)
+    assert pattern_run(setting, "dfrbp", DFRBP)()["errors"] == 0
+
