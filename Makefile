@@ -8,7 +8,7 @@ SUPPLIES := VDDH,VDDL
 KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views domains kit-domains signoff test clean
+.PHONY: all setup cells views domains kit-domains signoff sweep test clean
 
 all: setup cells views domains
 
@@ -37,6 +37,10 @@ signoff: setup
 	$(call TIMED,signoff run $(CONFIG),signoff)
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+
+# the typical VDDL from the netlists of signoff extract; CANDIDATES=0.75,0.80 runs a subset
+sweep: setup
+	$(call TIMED,$(UCCELLDECKS) sweep $(if $(CANDIDATES),--candidates $(CANDIDATES)),sweep)
 
 test: setup
 	$(call TIMED,$(BIN)/pytest -q,pytest)

@@ -14,10 +14,16 @@ def main(argv=None):
     check.add_argument("deck", choices=["domains"])
     check.add_argument("rest", nargs=argparse.REMAINDER)
 
+    from uccelldecks.sweep import command as sweep
+    sweep.add_arguments(commands.add_parser("sweep", help="sweep the typical VDDL on the extracted cells and pick it"))
+
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     if args.command == "build":
         from uccelldecks.layout.build import build_cells
         return build_cells(args.cells, args.out)
+    if args.command == "sweep":
+        return sweep.main(args, argv)
     if args.deck == "domains":
         from uccelldecks.decks import domains
         return domains.main(args.rest)
