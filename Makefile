@@ -38,8 +38,8 @@ signoff: setup
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-# the typical VDDL from the netlists of signoff extract; CANDIDATES=0.75,0.80 runs a subset
-sweep: setup
+# the typical VDDL on the extracted cells, which the sweep extracts with signoff extract; CANDIDATES=0.75,0.80 runs a subset
+sweep: setup cells
 	$(call TIMED,$(UCCELLDECKS) sweep $(if $(CANDIDATES),--candidates $(CANDIDATES)),sweep)
 
 test: setup

@@ -53,7 +53,10 @@ class Row:
                 for temp in self.temps or (corner.temp,):
                     yield corner.name, temp
 
+    # A figure that meets a lone max only by being negative fails, as signoff judges it.
     def breaks(self, value):
+        if self.least is None and self.most is not None and value < 0 <= self.most:
+            return True
         return (self.least is not None and value < self.least) or (self.most is not None and value > self.most)
 
     @property
@@ -62,7 +65,7 @@ class Row:
         if self.least is not None:
             bounds.append(f"at least {self.least:g}")
         if self.most is not None:
-            bounds.append(f"at most {self.most:g}")
+            bounds.append(f"at most {self.most:g}" + (" and not negative" if self.least is None and self.most >= 0 else ""))
         return " and ".join(bounds)
 
 

@@ -50,14 +50,12 @@ def read_table(path):
     return table
 
 
-def judge(table, rows, corners, present):
+def judge(table, rows, corners):
     candidates = sorted({point[0] for point in table})
     verdicts = []
     for candidate in candidates:
         verdict = Verdict(candidate)
         for row in rows:
-            if row.bench not in present:
-                continue
             for corner, temp in row.points(corners):
                 where = f"{row.name} at {corner} and {temp} C"
                 value = table.get(key(candidate, corner, temp, row.bench, row.figure))

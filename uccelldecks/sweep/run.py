@@ -16,8 +16,8 @@ from uccelldecks.sweep.pick import COLUMNS, FAILED, NOT_RUN, key
 
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+KIT_CELL = re.compile(r"\bsg13g2_\w+", re.IGNORECASE)
 
 # the sections of the kit's corner libraries for each process, as signoff's corners give them
 SECTIONS = {
@@ -91,6 +91,8 @@ def header(job, pdk_root):
     return "\n".join([
         f"* sweep at {job.corner.process}, VDDH {job.corner.vdd:.2f} V, VDDL {job.vddl:g} V, {job.temp} C",
         *(f".lib {models / f'corner{library}.lib'} {section}" for library, section in sections.items()),
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        ".option seed=1",
         f".temp {job.temp}",
         f".param vdd={job.corner.vdd:g}",
         f".param vddl={job.vddl:g}",
@@ -98,24 +100,39 @@ def header(job, pdk_root):
     ])
 
 
-def cells_netlist(folder, netlists, cells, pdk_root):
+# The kit cells that the benches instantiate are extracted from the kit's GDS, as signoff's runs take them.
+def kit_cells(benches, configuration, root):
+    found = set()
+    for bench in benches:
+        entry = configuration.benches.get(bench.name, {})
+        if "command" in entry:
+            listed = entry.get("cell", [])
+            found.update(cell for cell in ([listed] if isinstance(listed, str) else listed) if KIT_CELL.fullmatch(cell))
+            continue
+        deck = root / entry.get("deck", bench.deck or "")
+        try:
+            text = deck.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise SweepError(f"cannot read the deck {deck}: {error}") from error
+        found.update(match.lower() for match in KIT_CELL.findall(text))
+    return sorted(found)
+
+
+def cells_netlist(folder, netlists, cells):
     missing = [cell for cell in cells if not (netlists / f"{cell}.spice").is_file()]
     if missing:
         raise SweepError(f"no extracted netlist of {', '.join(missing)} in {netlists}; "
                          "run signoff extract signoff/uccelldecks.toml")
-    kit = Path(pdk_root) / KIT_CELLS
-    if not kit.is_file():
-        raise SweepError(f"no kit cells at {kit}")
     path = folder / "cells.spice"
-    path.write_text("".join(f".include {(netlists / f'{cell}.spice').resolve()}\n" for cell in cells)
-                    + f".include {kit}\n")
+    path.write_text("".join(f".include {(netlists / f'{cell}.spice').resolve()}\n" for cell in cells))
     return path
 
 
-def spice_init(folder, pdk_root):
+def spice_init(folder, root, pdk_root):
     osdi = Path(pdk_root) / KIT_OSDI
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       + "".join(f"osdi {osdi / name}\n" for name in OSDI)
+                                       + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
 
 
 def plain_deck(source, header_path, cells_path):
@@ -157,15 +174,15 @@ def failure(output):
 
 
 class Runner:
-    def __init__(self, root, configuration, netlists, out, pdk_root, program="ngspice"):
+    def __init__(self, root, configuration, netlists, out, pdk_root, cells, program="ngspice"):
         self.root = Path(root).resolve()
         self.configuration = configuration
         self.out = Path(out).resolve()
         self.pdk_root = pdk_root
         self.program = program
         self.out.mkdir(parents=True, exist_ok=True)
-        spice_init(self.out, pdk_root)
-        self.cells = cells_netlist(self.out, self.root / netlists, configuration.cells, pdk_root)
+        spice_init(self.out, self.root, pdk_root)
+        self.cells = cells_netlist(self.out, self.root / netlists, cells)
 
     def environment(self, job, folder, header_path):
         return {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(self.out),
@@ -251,8 +268,7 @@ def jobs(candidates, benches, configuration):
     return found
 
 
-def sweep(runner, candidates, workers, table_path, report=print):
-    existing = present(BENCHES, runner.configuration, runner.root)
+def sweep(runner, candidates, workers, table_path, existing, report=lambda line: print(line, flush=True)):
     ran = [bench for bench in BENCHES if bench.name in existing]
     lines = not_run(jobs(candidates, [bench for bench in BENCHES if bench.name not in existing], runner.configuration))
     todo = jobs(candidates, ran, runner.configuration)
@@ -281,4 +297,4 @@ def sweep(runner, candidates, workers, table_path, report=print):
             if error:
                 failures.append(f"{job.name}: {error}")
     write_table(table_path, lines)
-    return existing, failures
+    return failures
