@@ -414,6 +414,9 @@ def test_sweep_with_a_bench_not_built_cannot_pick(project, capsys):
     table = pick.read_table(project / "build/sweep/table.csv")
     assert table[key(0.75, "slow", -40, "lcsa_capture", "errors")] == "not run"
     assert "without lcsa_capture, which are not run, the lowest passing VDDL is 0.75 V\n" in output
+    rst = (project / "build/sweep/table.rst").read_text()
+    assert "Not run for uc_lcfff_x1: static_lcfff." in rst and "Not run for uc_lcsa_x1: lcsa_capture, static_lcsa." in rst
+    assert "least X (% of VDDH)" not in rst and "lcfff_hold errors" in rst
     assert output.endswith("of the candidates run, 0.75 V cannot be judged (lcsa_errors at typ and -40 C: not run "
                            "and 5 more), so no VDDL is picked\n")
 

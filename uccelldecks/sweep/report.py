@@ -1,5 +1,5 @@
 from uccelldecks.sweep.config import SHARES
-from uccelldecks.sweep.pick import key
+from uccelldecks.sweep.pick import NOT_RUN, key
 
 # bench, figure and heading of each column, one table a cell
 TABLES = {
@@ -69,12 +69,21 @@ def verdict_rows(verdicts):
     return lines
 
 
+def ran(table, bench, figure):
+    return any(point[3:] == (bench, figure) and value != NOT_RUN for point, value in table.items())
+
+
 def restructured(table, verdicts, corners, command, commit, subset):
     scope = "a subset of the candidates" if subset else "every candidate"
     text = [f"Run ``{command}`` at commit {commit}, on {scope}.", ""]
     for cell, columns in TABLES.items():
-        text += list_table(f"{cell}, extracted", ["v (V)", "corner", "VDDL (V)", "temp (C)",
-                                                   *(heading for _, _, heading in columns)],
-                           point_rows(table, columns, corners))
+        shown = [column for column in columns if ran(table, *column[:2])]
+        left = sorted({bench for bench, figure, _ in columns if not ran(table, bench, figure)})
+        if left:
+            text += [f"Not run for {cell}: {', '.join(left)}.", ""]
+        if shown:
+            text += list_table(f"{cell}, extracted", ["v (V)", "corner", "VDDL (V)", "temp (C)",
+                                                       *(heading for _, _, heading in shown)],
+                               point_rows(table, shown, corners))
     text += list_table("Verdict of each candidate", ["v (V)", "verdict", "first reasons"], verdict_rows(verdicts))
     return "\n".join(text)
