@@ -113,6 +113,16 @@ def test_one_figure_each_side_of_its_limit(corner, temp, bench, figure, value, l
     assert chosen(table)[0] == lowest
 
 
+@pytest.mark.parametrize("value, reason", [
+    (1, "lcfff_errors at typ and 25 C: 1, not at most 0"),
+    (-1, "lcfff_errors at typ and 25 C: -1, negative under a lone limit of at most 0"),
+])
+def test_failure_says_the_limit(value, reason):
+    table = passing([0.70])
+    table[key(0.70, "typ", 25, "lcfff_capture", "errors")] = value
+    assert pick.judge(table, ROWS, CORNERS)[0].failures == [reason]
+
+
 def test_fmax_judged_only_at_the_corners_own_temperature():
     table = passing([0.70, 0.75])
     table[key(0.70, "slow", -40, "lcfff", "fmax_mhz")] = 100.0

@@ -54,10 +54,12 @@ class Row:
                     yield corner.name, temp
 
     # A figure that meets a lone max only by being negative fails, as signoff judges it.
+    def negative(self, value):
+        return self.least is None and self.most is not None and value < 0 <= self.most
+
     def breaks(self, value):
-        if self.least is None and self.most is not None and value < 0 <= self.most:
-            return True
-        return (self.least is not None and value < self.least) or (self.most is not None and value > self.most)
+        return (self.negative(value) or (self.least is not None and value < self.least)
+                or (self.most is not None and value > self.most))
 
     @property
     def limit(self):
@@ -65,7 +67,7 @@ class Row:
         if self.least is not None:
             bounds.append(f"at least {self.least:g}")
         if self.most is not None:
-            bounds.append(f"at most {self.most:g}" + (" and not negative" if self.least is None and self.most >= 0 else ""))
+            bounds.append(f"at most {self.most:g}")
         return " and ".join(bounds)
 
 

@@ -65,6 +65,8 @@ def judge(table, rows, corners):
                     verdict.missing.append(f"{where}: {value}")
                 elif not math.isfinite(value):
                     verdict.missing.append(f"{where}: {value}")
+                elif row.negative(value):
+                    verdict.failures.append(f"{where}: {value:g}, negative under a lone limit of {row.limit}")
                 elif row.breaks(value):
                     verdict.failures.append(f"{where}: {value:g}, not {row.limit}")
         verdicts.append(verdict)
