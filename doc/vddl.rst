@@ -74,3 +74,116 @@ Running the sweep
      - the log of each failed run
 
 The command prints each run as it ends, the verdict of each candidate, its wall time and the picked value. It exits 0 when it picks a value, 1 when it cannot, and 2 when it cannot run, for example when extraction fails or PDK_ROOT is not set.
+
+Result for uc_lcfff_x1
+----------------------
+
+The figures come from one run of ``make sweep`` on a clean clone of commit 5897283, which extracted the cells with signoff 1.6c and simulated them with ngspice-45. It ran 252 points on two workers in 4805 s of wall time. uc_lcsa_x1 is not built, nor are the lcfff bench and the lcsa bench, so the run recorded their points as not run and picked no value. At 0.80 V the run's figures agree in all 123 that both print with ``signoff sim signoff/uccelldecks.toml lcfff_capture lcfff_write lcfff_hold -j 2`` at the same commit, whose corners hold the same VDDL.
+
+The lowest candidate at which every point of lcfff_capture, lcfff_write and lcfff_hold passes is 0.80 V, two thirds of VDDH, with 0.72 V at the slow corner. Every candidate above it passes as well. At 0.75 V three rows fail at slow and -40 C, where VDDL is 0.675 V, and 0.625 V for the rows at VDDL 50 mV low.
+
+.. list-table:: Rows of the rule that fail, by candidate
+   :header-rows: 1
+   :widths: 12 88
+
+   * - v (V)
+     - rows that fail, with the number of failing points
+   * - 0.60
+     - lcfff_errors 3, lcfff_errors_low_vddl 5, pulse_hold 3, write_margin 1, write_margin_low_vddl 3, and lcfff_write failed at slow at -40 and 25 C
+   * - 0.65
+     - lcfff_errors 1, lcfff_errors_low_vddl 3, pulse_hold 3, write_margin 1, write_margin_low_vddl 2, and lcfff_write failed at slow at -40 C
+   * - 0.70
+     - lcfff_errors 1, lcfff_errors_low_vddl 2, pulse_hold 2, write_margin 1, write_margin_low_vddl 2
+   * - 0.75
+     - lcfff_errors_low_vddl 1, pulse_hold 1, write_margin_low_vddl 1, each at slow and -40 C
+   * - 0.80 to 1.15
+     - none
+
+Each of the three failed runs of lcfff_write stopped because a trial at VDDL 50 mV low, and at 0.60 V slow and -40 C also one at the corner's VDDL, did not write with the bench's longest trial pulse of 4000 ps. The table marks them failed, and the picker counts them as not judged.
+
+At 0.80 V the point nearest its limit is the write margin with VDDL 50 mV low at slow and -40 C. The project's rows on the write of the extracted cell at slow and -40 C, which the rule does not name, hold there as well. The least widths with VDDL 50 mV low are 228.52 ps for a 1 and 269.53 ps for a 0 against 330 ps, and their ratios to the schematic's are 1.245 and 1.266 against 1.3. At 0.75 V the width for a 0 is 400.39 ps and both ratios exceed 1.3.
+
+The VDDH static current hardly depends on VDDL. At each corner and temperature it varies by at most 0.14% over the candidates, from 0.017 nA at slow and -40 C to 6.62 nA at typ and 125 C, so the figure is the cell's VDDH leakage and shows no path from VDDH that a VDDL-swing gate leaves open. In the flop storing a 0, X stays above 99.988% of VDDH over the 2 us at every point, and its least level is at typ and 125 C with VDDL 1.15 V, so X does not droop at the upper end of the range.
+
+The table holds the run's build/sweep/table.csv as the report of ``uccelldecks sweep`` sets it out in build/sweep/table.rst. A blank lcfff_hold entry is a point that no row judges and the sweep does not run.
+
+.. csv-table:: uc_lcfff_x1 on the extracted netlists
+   :header: "v (V)", corner, "VDDL (V)", "temp (C)", errors, "errors, VDDL 50 mV low", write_margin, "write_margin, VDDL 50 mV low", "lcfff_hold errors", "VDDH static (nA)", "least X (% of VDDH)"
+
+   0.60, typ, 0.600, -40, 12, 68, 0.9568, 0.1574, , 0.1213, 100
+   0.60, typ, 0.600, 25, 0, 64, 1.574, 0.7093, , 0.2928, 100
+   0.60, typ, 0.600, 125, 0, 0, 2.409, 1.534, , 6.615, 100
+   0.60, slow, 0.540, -40, 93, 78, failed, failed, 32, 0.01707, 100
+   0.60, slow, 0.540, 25, 68, 93, failed, failed, 32, 0.03221, 100
+   0.60, slow, 0.540, 125, 0, 64, 1.399, 0.5517, 32, 0.9034, 100
+   0.65, typ, 0.650, -40, 0, 12, 1.601, 0.9568, , 0.1213, 100
+   0.65, typ, 0.650, 25, 0, 0, 2.2, 1.574, , 0.2928, 100
+   0.65, typ, 0.650, 125, 0, 0, 3.197, 2.409, , 6.615, 100
+   0.65, slow, 0.585, -40, 68, 71, failed, failed, 32, 0.01707, 100
+   0.65, slow, 0.585, 25, 0, 68, 1.133, 0.4072, 32, 0.0322, 100
+   0.65, slow, 0.585, 125, 0, 0, 1.959, 1.316, 16, 0.9034, 100
+   0.70, typ, 0.700, -40, 0, 0, 2.041, 1.601, , 0.1213, 100
+   0.70, typ, 0.700, 25, 0, 0, 2.667, 2.2, , 0.2927, 100
+   0.70, typ, 0.700, 125, 0, 0, 3.644, 3.197, , 6.615, 100
+   0.70, slow, 0.630, -40, 56, 68, 0.9696, 0.4026, 32, 0.01707, 100
+   0.70, slow, 0.630, 25, 0, 36, 1.549, 1.073, 16, 0.03219, 100
+   0.70, slow, 0.630, 125, 0, 0, 2.381, 1.908, 0, 0.9034, 100
+   0.75, typ, 0.750, -40, 0, 0, 2.388, 2.041, , 0.1212, 100
+   0.75, typ, 0.750, 25, 0, 0, 2.951, 2.666, , 0.2927, 100
+   0.75, typ, 0.750, 125, 0, 0, 3.918, 3.644, , 6.615, 99.99
+   0.75, slow, 0.675, -40, 0, 62, 1.408, 0.9126, 16, 0.01706, 100
+   0.75, slow, 0.675, 25, 0, 0, 1.953, 1.492, 0, 0.03219, 100
+   0.75, slow, 0.675, 125, 0, 0, 2.735, 2.331, 0, 0.9034, 100
+   0.80, typ, 0.800, -40, 0, 0, 2.638, 2.388, , 0.1212, 100
+   0.80, typ, 0.800, 25, 0, 0, 3.226, 2.951, , 0.2927, 100
+   0.80, typ, 0.800, 125, 0, 0, 4.125, 3.918, , 6.616, 99.99
+   0.80, slow, 0.720, -40, 0, 0, 1.785, 1.357, 0, 0.01706, 100
+   0.80, slow, 0.720, 25, 0, 0, 2.258, 1.898, 0, 0.03219, 100
+   0.80, slow, 0.720, 125, 0, 0, 2.994, 2.702, 0, 0.9034, 100
+   0.85, typ, 0.850, -40, 0, 0, 2.814, 2.638, , 0.1212, 100
+   0.85, typ, 0.850, 25, 0, 0, 3.384, 3.226, , 0.2927, 100
+   0.85, typ, 0.850, 125, 0, 0, 4.354, 4.125, , 6.616, 99.99
+   0.85, slow, 0.765, -40, 0, 0, 2.038, 1.735, 0, 0.01706, 100
+   0.85, slow, 0.765, 25, 0, 0, 2.478, 2.233, 0, 0.03218, 100
+   0.85, slow, 0.765, 125, 0, 0, 3.166, 2.954, 0, 0.9033, 100
+   0.90, typ, 0.900, -40, 0, 0, 2.878, 2.814, , 0.1212, 100
+   0.90, typ, 0.900, 25, 0, 0, 3.469, 3.384, , 0.2926, 100
+   0.90, typ, 0.900, 125, 0, 0, 4.479, 4.354, , 6.617, 99.99
+   0.90, slow, 0.810, -40, 0, 0, 2.206, 2.016, 0, 0.01706, 100
+   0.90, slow, 0.810, 25, 0, 0, 2.64, 2.449, 0, 0.03218, 100
+   0.90, slow, 0.810, 125, 0, 0, 3.308, 3.121, 0, 0.9033, 100
+   0.95, typ, 0.950, -40, 0, 0, 3.015, 2.878, , 0.1212, 100
+   0.95, typ, 0.950, 25, 0, 0, 3.558, 3.469, , 0.2926, 100
+   0.95, typ, 0.950, 125, 0, 0, 4.479, 4.479, , 6.617, 99.99
+   0.95, slow, 0.855, -40, 0, 0, 2.315, 2.18, 0, 0.01706, 100
+   0.95, slow, 0.855, 25, 0, 0, 2.71, 2.606, 0, 0.03218, 100
+   0.95, slow, 0.855, 125, 0, 0, 3.358, 3.259, 0, 0.9033, 100
+   1.00, typ, 1.000, -40, 0, 0, 3.089, 3.015, , 0.1212, 100
+   1.00, typ, 1.000, 25, 0, 0, 3.651, 3.558, , 0.2926, 100
+   1.00, typ, 1.000, 125, 0, 0, 4.611, 4.479, , 6.617, 99.99
+   1.00, slow, 0.900, -40, 0, 0, 2.374, 2.315, 0, 0.01706, 100
+   1.00, slow, 0.900, 25, 0, 0, 2.785, 2.71, 0, 0.03218, 100
+   1.00, slow, 0.900, 125, 0, 0, 3.463, 3.358, 0, 0.9033, 100
+   1.05, typ, 1.050, -40, 0, 0, 3.089, 3.089, , 0.1212, 100
+   1.05, typ, 1.050, 25, 0, 0, 3.651, 3.651, , 0.2926, 100
+   1.05, typ, 1.050, 125, 0, 0, 4.751, 4.611, , 6.617, 99.99
+   1.05, slow, 0.945, -40, 0, 0, 2.436, 2.374, 0, 0.01705, 100
+   1.05, slow, 0.945, 25, 0, 0, 2.863, 2.785, 0, 0.03217, 100
+   1.05, slow, 0.945, 125, 0, 0, 3.518, 3.463, 0, 0.9033, 100
+   1.10, typ, 1.100, -40, 0, 0, 3.167, 3.089, , 0.1212, 100
+   1.10, typ, 1.100, 25, 0, 0, 3.75, 3.651, , 0.2926, 100
+   1.10, typ, 1.100, 125, 0, 0, 4.751, 4.751, , 6.617, 99.99
+   1.10, slow, 0.990, -40, 0, 0, 2.468, 2.436, 0, 0.01705, 100
+   1.10, slow, 0.990, 25, 0, 0, 2.904, 2.823, 0, 0.03217, 100
+   1.10, slow, 0.990, 125, 0, 0, 3.575, 3.519, 0, 0.9033, 100
+   1.15, typ, 1.150, -40, 0, 0, 3.167, 3.167, , 0.1212, 100
+   1.15, typ, 1.150, 25, 0, 0, 3.75, 3.75, , 0.2926, 100
+   1.15, typ, 1.150, 125, 0, 0, 4.751, 4.751, , 6.617, 99.99
+   1.15, slow, 1.035, -40, 0, 0, 2.501, 2.468, 0, 0.01705, 100
+   1.15, slow, 1.035, 25, 0, 0, 2.904, 2.863, 0, 0.03217, 100
+   1.15, slow, 1.035, 125, 0, 0, 3.575, 3.575, 0, 0.9033, 100
+
+The typical VDDL
+----------------
+
+The typical VDDL is not chosen yet. 0.80 V is the lowest candidate that uc_lcfff_x1 passes on the benches that exist, and the chosen value can only be that or higher. The sweep is run again once uc_lcsa_x1 with its lcsa_capture, lcsa and static_lcsa benches and the lcfff bench, with its dq, fmax and leakage rows, are merged. Its result then gives the typical VDDL and its slow value, and the corners of signoff/uccelldecks.toml take them.

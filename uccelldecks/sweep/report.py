@@ -42,6 +42,16 @@ def list_table(caption, headings, lines):
     return text + [""]
 
 
+# one line a point keeps a table of every candidate, corner and temperature readable in the source
+def csv_table(caption, headings, lines):
+    text = [f".. csv-table:: {caption}", f"   :header: {', '.join(quoted(item) for item in headings)}", ""]
+    return text + [f"   {', '.join(quoted(item) for item in line)}" for line in lines] + [""]
+
+
+def quoted(item):
+    return f'"{item}"' if "," in item or '"' in item or " " in item.strip() else item
+
+
 def point_rows(table, columns, corners):
     candidates = sorted({point[0] for point in table})
     lines = []
@@ -82,8 +92,8 @@ def restructured(table, verdicts, corners, command, commit, subset):
         if left:
             text += [f"Not run for {cell}: {', '.join(left)}.", ""]
         if shown:
-            text += list_table(f"{cell}, extracted", ["v (V)", "corner", "VDDL (V)", "temp (C)",
-                                                       *(heading for _, _, heading in shown)],
-                               point_rows(table, shown, corners))
+            text += csv_table(f"{cell}, extracted", ["v (V)", "corner", "VDDL (V)", "temp (C)",
+                                                      *(heading for _, _, heading in shown)],
+                              point_rows(table, shown, corners))
     text += list_table("Verdict of each candidate", ["v (V)", "verdict", "first reasons"], verdict_rows(verdicts))
     return "\n".join(text)
