@@ -8,7 +8,7 @@ SUPPLIES := VDDH,VDDL
 KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views domains kit-domains access signoff test clean
+.PHONY: all setup cells views domains kit-domains access signoff sweep test clean
 
 all: setup cells views domains
 
@@ -41,6 +41,10 @@ signoff: setup
 	$(call TIMED,signoff run $(CONFIG),signoff)
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+
+# the typical VDDL on the extracted cells, which the sweep extracts with signoff extract; CANDIDATES=0.75,0.80 runs a subset
+sweep: setup cells
+	$(call TIMED,$(UCCELLDECKS) sweep $(if $(CANDIDATES),--candidates $(CANDIDATES)),sweep)
 
 test: setup
 	$(call TIMED,$(BIN)/pytest -q,pytest)
