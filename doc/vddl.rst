@@ -80,7 +80,7 @@ Result for uc_lcfff_x1
 
 The figures come from one run of ``make sweep`` on a clean clone of commit 5897283, which extracted the cells with signoff 1.6c and simulated them with ngspice-45. It ran 252 points on two workers in 4805 s of wall time. uc_lcsa_x1 is not built, nor are the lcfff bench and the lcsa bench, so the run recorded their points as not run and picked no value. At 0.80 V the run's figures agree in all 123 that both print with ``signoff sim signoff/uccelldecks.toml lcfff_capture lcfff_write lcfff_hold -j 2`` at the same commit, whose corners hold the same VDDL.
 
-The lowest candidate at which every point of lcfff_capture, lcfff_write and lcfff_hold passes is 0.80 V, two thirds of VDDH, with 0.72 V at the slow corner. Every candidate above it passes as well. At 0.75 V three rows fail at slow and -40 C, where VDDL is 0.675 V, and 0.625 V for the rows at VDDL 50 mV low.
+In that run the lowest candidate at which every point of lcfff_capture, lcfff_write and lcfff_hold passed was 0.80 V, two thirds of VDDH, with 0.72 V at the slow corner, and every candidate above it passed as well. The lcfff_hold bench of that commit drove CLK with the edges of sg13g2_inv_4 and toggled D at every edge. Since commit 8a47d65 it drives CLK on 100 ps ramps and also changes D on flops that already hold it, and the next section gives what that changed. At 0.75 V three rows fail at slow and -40 C, where VDDL is 0.675 V, and 0.625 V for the rows at VDDL 50 mV low.
 
 .. list-table:: Rows of the rule that fail, by candidate
    :header-rows: 1
@@ -183,7 +183,75 @@ The table holds the run's build/sweep/table.csv as the report of ``uccelldecks s
    1.15, slow, 1.035, 25, 0, 0, 2.904, 2.863, 0, 0.03217, 100
    1.15, slow, 1.035, 125, 0, 0, 3.575, 3.575, 0, 0.9033, 100
 
+Run with the lcfff bench
+------------------------
+
+A second run took the candidates 0.80, 0.85 and 0.90 V with the lcfff bench and the present lcfff_hold bench, as ``uccelldecks sweep --candidates 0.80,0.85,0.90 --workers 3`` at commit e25345f, in 1348 s of wall time. Its lcfff_capture, lcfff_write and static_lcfff figures equal those of the table above. No candidate passed every row of uc_lcfff_x1.
+
+.. list-table:: uc_lcfff_x1 at the points where the lcfff bench and pulse_hold are judged
+   :header-rows: 1
+   :widths: 10 12 12 14 14 14 12 12
+
+   * - v (V)
+     - corner
+     - temp (C)
+     - dq_ps
+     - fmax_mhz
+     - energy_fj
+     - leak_nw
+     - lcfff_hold errors
+   * - 0.80
+     - typ
+     - 25
+     - 486.44
+     - 631.93
+     - 110.03
+     - 0.56434
+     -
+   * - 0.80
+     - slow
+     - 125
+     - 805.86
+     - 401.46
+     - 87.959
+     - 2.2798
+     - 0
+   * - 0.85
+     - typ
+     - 25
+     - 464.02
+     - 637.7
+     - 110.58
+     - 0.5663
+     -
+   * - 0.85
+     - slow
+     - 125
+     - 748.37
+     - 404.35
+     - 88.415
+     - 2.2934
+     - 8
+   * - 0.90
+     - typ
+     - 25
+     - 448.62
+     - 637.7
+     - 111.16
+     - 0.56841
+     -
+   * - 0.90
+     - slow
+     - 125
+     - 719.34
+     - 407.23
+     - 88.89
+     - 2.3079
+     - 16
+
+At 0.80 V the row lcfff_dq fails at slow and 125 C by 5.86 ps against its 800 ps. From 0.85 V the row pulse_hold fails at slow and 125 C, and lcfff_hold counted no error at -40 and 25 C at any of the three. A higher VDDL writes the flop faster, so the tail of the pulse writes the D that changes 560 ps after the edge. The write margins leave room for a shorter pulse there, since write_margin_low_vddl at slow and -40 C is 1.357 at 0.80 V, 1.735 at 0.85 V and 2.016 at 0.90 V against its 1.25.
+
 The typical VDDL
 ----------------
 
-The typical VDDL is not chosen yet. 0.80 V is the lowest candidate that uc_lcfff_x1 passes on the benches that exist, and the chosen value can only be that or higher. The sweep is run again once uc_lcsa_x1 with its lcsa_capture, lcsa and static_lcsa benches and the lcfff bench, with its dq, fmax and leakage rows, are merged. Its result then gives the typical VDDL and its slow value, and the corners of signoff/uccelldecks.toml take them.
+The typical VDDL is not chosen yet, and signoff/uccelldecks.toml keeps its provisional 0.80 V typical and 0.72 V slow. uc_lcfff_x1 with the present generator passes no candidate, and uc_lcsa_x1 with its lcsa_capture, lcsa and static_lcsa benches is not built. The sweep is run again from 0.60 to 1.15 V once both are settled, and its result then gives the typical VDDL and its slow value.
