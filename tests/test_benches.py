@@ -17,7 +17,7 @@ ADDED = 10e-15
 
 def schematic_cells(path):
     lines = []
-    for cell in ("uc_pgen2_x1", "uc_lcfff_x1"):
+    for cell in ("uc_pgen2_x1", "uc_lcfff_x1", "uc_lcsa_x1"):
         text = (ROOT / f"cells/{cell}.cdl").read_text()
         lines += ["X" + line if line.startswith("M") else line for line in text.splitlines()]
     path.write_text("\n".join(lines) + "\n")
@@ -146,3 +146,71 @@ def test_hold_unread_capture_prints_no_count(hold):
     assert status == 1
     assert "errors" not in figures(output)
     assert "read 4 of 64 captures" in output
+
+
+@pytest.fixture(scope="module")
+def capture(tmp_path_factory):
+    variants = {"base": [], "other_word": [("xf0 q0 d0 clk vdd vddl 0 uc_lcsa_x1", "xf0 q0 d1 clk vdd vddl 0 uc_lcsa_x1")],
+                "short": [(".tran 5p 81n", ".tran 5p 6n")]}
+    return simulate_all(tmp_path_factory.mktemp("capture"), "lcsa_capture", TYPICAL, variants)
+
+
+def test_capture_counts_no_error_on_the_schematic(capture):
+    status, output = capture["base"]
+    assert status == 0, output[-2000:]
+    assert figures(output)["errors"] == 0
+
+
+# Flop 0 takes the complement of the word that the bench reads as its D, so each of its 16 captures is wrong
+# and the other flops' are right.
+def test_capture_counts_each_wrong_capture(capture):
+    status, output = capture["other_word"]
+    assert status == 0, output[-2000:]
+    assert figures(output)["errors"] == 16
+
+
+# With the transient cut at 6 ns only the first edge's four captures can be read.
+def test_capture_unread_prints_no_count(capture):
+    status, output = capture["short"]
+    assert status == 1
+    assert "errors" not in figures(output)
+    assert "read 4 of 64 captures" in output
+
+
+@pytest.fixture(scope="module")
+def static(tmp_path_factory):
+    added = "vhigh high 0 {vddl}"
+    variants = {"base": [], "first": [(added, added + "\nradded vdd0 0 10.8meg")],
+                "last": [(added, added + "\nradded vdd3 0 10.8meg")],
+                "short": [(".tran 1n 2u", ".tran 1n 1u")]}
+    return simulate_all(tmp_path_factory.mktemp("static"), "static_lcsa", SLOW_HOT, variants)
+
+
+def test_static_largest_of_four(static):
+    status, output = static["base"]
+    assert status == 0, output[-2000:]
+    run = figures(output)
+    assert run["vddh_static_na"] == max(run[f"vddh_static{flop}_na"] for flop in range(4))
+    assert all(run[f"vddh_static{flop}_na"] > 0 for flop in range(4))
+
+
+# 10.8 Mohm from a flop's VDDH to ground draws 100 nA at 1.08 V, which makes that flop's current the largest
+# whether it is the first or the last one compared.
+@pytest.mark.parametrize("name, flop", [("first", 0), ("last", 3)])
+def test_static_added_current_is_picked(static, name, flop):
+    base = figures(static["base"][1])
+    status, output = static[name]
+    assert status == 0, output[-2000:]
+    run = figures(output)
+    assert run[f"vddh_static{flop}_na"] - base[f"vddh_static{flop}_na"] == pytest.approx(100.0, rel=0.01)
+    assert run["vddh_static_na"] == run[f"vddh_static{flop}_na"]
+    for other in set(range(4)) - {flop}:
+        assert run[f"vddh_static{other}_na"] == pytest.approx(base[f"vddh_static{other}_na"], rel=1e-3)
+
+
+# A transient that ends before the reading leaves the measures without a value, and the deck fails.
+def test_static_unread_current_fails(static):
+    status, output = static["short"]
+    assert status == 1
+    assert "vddh_static_na" not in figures(output)
+    assert "read 0 of 4 currents" in output
