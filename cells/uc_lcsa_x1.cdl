@@ -6,8 +6,8 @@ MN1 db D VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * clock level shifter, lsb low and ls at VDDH while CLK is high
 * MN3 passes a low CLK to ls, so that no inverter on VDDL delays the precharge. MP2 and MP3 have long
 * channels, so that MN2 and MN3 with VDDL gate drive win at ss, -40 C and the lowest VDDL.
-MN2 lsb CLK VSS VSS sg13_lv_nmos m=1 w=2.00u l=130.00n ng=1
-MN3 ls VDDL CLK VSS sg13_lv_nmos m=1 w=3.00u l=130.00n ng=1
+MN2 lsb CLK VSS VSS sg13_lv_nmos m=1 w=1.90u l=130.00n ng=1
+MN3 ls VDDL CLK VSS sg13_lv_nmos m=1 w=2.85u l=130.00n ng=1
 MP2 lsb ls VDD VDD sg13_lv_pmos m=1 w=150.00n l=500.00n ng=1
 MP3 ls lsb VDD VDD sg13_lv_pmos m=1 w=150.00n l=800.00n ng=1
 * clkh, CLK at VDDH
@@ -20,11 +20,11 @@ MP7 sb rb VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP8 rb sb VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN5 sb rb n1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MN6 rb sb n2 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN7 n1 D n3 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN8 n2 db n3 VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
-MN10 n3 clkh VSS VSS sg13_lv_nmos m=1 w=1.50u l=130.00n ng=1
+MN7 n1 D n3 VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MN8 n2 db n3 VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MN10 n3 clkh VSS VSS sg13_lv_nmos m=1 w=1.80u l=130.00n ng=1
 * weak leaker, which holds the low side through either input when D changes while CLK is high
-MN9 n1 VDD n2 VSS sg13_lv_nmos m=1 w=150.00n l=1.00u ng=1
+MN9 n1 VDD n2 VSS sg13_lv_nmos m=1 w=150.00n l=350.00n ng=1
 * SR latch on VDDH, Q = NAND(sb, qb) and qb = NAND(rb, Q)
 MP9 Q sb VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP10 Q qb VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
