@@ -20,7 +20,12 @@ cq1 q1 0 50f
 cq2 q2 0 50f
 cq3 q3 0 50f
 
-.ic v(q0)={vdd} v(xf0.qb)=0 v(q1)={vdd} v(xf1.qb)=0 v(q2)=0 v(xf2.qb)={vdd} v(q3)=0 v(xf3.qb)={vdd}
+* The sense amplifier's DC solution with CLK high can sit at its metastable point, so its outputs start
+* as evaluated, or precharged where CLK is low, beside the latch's state.
+.ic v(q0)={vdd} v(xf0.qb)=0 v(xf0.sb)={vdd} v(xf0.rb)={vdd}
+.ic v(q1)={vdd} v(xf1.qb)=0 v(xf1.sb)=0 v(xf1.rb)={vdd}
+.ic v(q2)=0 v(xf2.qb)={vdd} v(xf2.sb)={vdd} v(xf2.rb)={vdd}
+.ic v(q3)=0 v(xf3.qb)={vdd} v(xf3.sb)={vdd} v(xf3.rb)=0
 
 .tran 1n 2u
 

@@ -186,12 +186,14 @@ def static(tmp_path_factory):
     return simulate_all(tmp_path_factory.mktemp("static"), "static_lcsa", SLOW_HOT, variants)
 
 
+# Each flop holds its stated state. Left to its DC solution, a flop with CLK high kept its sense amplifier at
+# the metastable point for the whole 2 us and drew 67 to 83 nA at slow and 125 C, against 1.25 to 1.60 nA held.
 def test_static_largest_of_four(static):
     status, output = static["base"]
     assert status == 0, output[-2000:]
     run = figures(output)
     assert run["vddh_static_na"] == max(run[f"vddh_static{flop}_na"] for flop in range(4))
-    assert all(run[f"vddh_static{flop}_na"] > 0 for flop in range(4))
+    assert all(0 < run[f"vddh_static{flop}_na"] < 5 for flop in range(4))
 
 
 # 10.8 Mohm from a flop's VDDH to ground draws 100 nA at 1.08 V, which makes that flop's current the largest
