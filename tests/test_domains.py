@@ -519,7 +519,7 @@ def test_built_library_is_clean(tmp_path, library):
     result, report = check(tmp_path, library / "uccelldecks.gds")
     print(f"library: {time.monotonic() - start:.1f} s")
     assert result == 0, report
-    assert sorted(cell["cell"] for cell in report["cells"]) == ["uc_lcfff_x1", "uc_pgen2_x1"]
+    assert sorted(cell["cell"] for cell in report["cells"]) == ["uc_lcfff_x1", "uc_lcsa_x1", "uc_pgen2_x1"]
 
 
 @pytest.mark.parametrize("cut", [False, True])
