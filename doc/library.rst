@@ -6,7 +6,7 @@ The library's cells abut the kit's sg13g2_stdcell cells in the same rows. Their 
 How the cells are drawn
 -----------------------
 
-The two drawn cells, uc_pgen2_x1 and uc_lcfff_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. Each description draws every wire itself. In uc_lcfff_x1 no net that switches against X or S runs beside them, and in uc_pgen2_x1 the nets of the delay chain run only between neighbours. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
+The drawn cells, uc_pgen2_x1, uc_lcfff_x1 and uc_lcsa_x1, are built by ``uccelldecks build --cells core``. Each cell family has a Python description under uccelldecks/cells/, which places transistor strips taken from the cell's CDL schematic. Each description draws every wire itself. In uc_lcfff_x1 no net that switches against X or S runs beside them, and in uc_pgen2_x1 the nets of the delay chain run only between neighbours. Magic (``magic -dnull -noconsole``) paints the generated Tcl and writes the GDS. Magic does not keep a drawn pSD layer, so KLayout patches the pSD bands into the GDS afterwards, and that GDS is the layout signoff judges. The LEF is written from the generator's own shapes. The build also writes build/gds/uccelldecks.gds, a library GDS that holds every built cell as a top cell. The generator takes its rule values and the row template from uccelldecks/tech.py, where each rule stands under its name in the SG13G2 Layout Rules and tests/test_tech.py holds it to the kit's rule table.
 
 Row conventions
 ---------------
@@ -46,7 +46,7 @@ Coordinates are in the cell's own frame, with the origin at its lower left corne
    * - inner wiring
      - Metal1 and Metal2, with Metal2 kept 0.43 um from the top and bottom edges
 
-The generator enforces two of these conventions itself. It refuses Metal2 inside the keep-out at the top and bottom edges, and it refuses a VDDL island outside the window. uc_lcfff_x1 has a VDDL port and carries the VDDL rail. uc_pgen2_x1 has none and carries no VDDL rail.
+The generator enforces two of these conventions itself. It refuses Metal2 inside the keep-out at the top and bottom edges, and it refuses a VDDL island outside the window. uc_lcfff_x1 and uc_lcsa_x1 have a VDDL port and carry the VDDL rail. uc_pgen2_x1 has none and carries no VDDL rail.
 
 Cell sizes
 ----------
@@ -72,11 +72,18 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - 13.44
      - 50.803
      - area ratio 0.966 (goal lcfff_area_vs_dfrbp, met)
+   * - uc_lcsa_x1
+     - 33
+     - 15.84
+     - 59.875
+     - 4 sites wider, see The sense-amplifier flop
    * - sg13g2_dfrbp_1
      - 29
      - 13.92
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
+
+The row of uc_lcsa_x1 comes from a later run, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt`` with signoff 1.6c at commit 17a5c60, on GDS built by ``make cells``.
 
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it one site narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
@@ -296,3 +303,117 @@ The lcfff bench, whose dq_ps the specification's lcfff_dq row holds to at most 8
 In the same deck a copy of the extracted netlist with MN10 at 0.5 um in place of 0.3 um gave 771.9 ps for a rising D and 792.1 ps for a falling D, so MN10 stays at 0.3 um.
 
 In the extracted netlist of this revision the wiring capacitors on D sum to 1.84 fF, against 2.29 fF at commit 666337b, which outweighs the 0.2 um of gate that MP10 adds. A scratch run at ss and 125 C that ramps D from 0 to 0.72 V in 100 ps with P low finds a charge over swing at D for a rising D of 5.74 fF for the extracted cell holding a 0 and 4.77 fF holding a 1, against 5.96 and 4.97 fF at commit 666337b.
+
+The sense-amplifier flop
+------------------------
+
+uc_lcsa_x1 is the rival flop that the specification compares uc_lcfff_x1 with. It captures D on the rising edge of CLK, and both D and CLK swing to VDDL. An inverter in the VDDL island makes db from D, and a second one makes clkb from CLK. A level shifter of two cross-coupled long-channel PMOS and two NMOS driven by CLK and clkb makes lsb, which is low while CLK is high, and the inverter MP5 with MN5 makes clkh, CLK at VDDH. While clkh is low, MP6 and MP7 precharge the sense amplifier's outputs sb and rb to VDDH. When clkh rises, MN10 pulls the tail n3 low, the input pair MN8 (gate D) and MN9 (gate db) discharges one side faster, and the cross-coupled pairs MN6 with MP8 and MN7 with MP9 settle sb or rb low. The weak leaker MN11, whose gate is on VDD, joins n1 and n2, so that the low side stays held through either input when D changes while CLK is high. A NAND latch on VDDH, Q = NAND(sb, qb) and qb = NAND(rb, Q), keeps Q while both outputs stand precharged. No VDDH PMOS gate sees a VDDL swing, so cells/domains.toml declares no converter gate for the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - device
+     - w (um)
+     - l (um)
+     - role
+   * - MP1, MN1
+     - 0.50, 0.30
+     - 0.13
+     - db from D, in the VDDL island
+   * - MP2, MN2
+     - 1.00, 0.30
+     - 0.13
+     - clkb from CLK, in the VDDL island, MP2 drawn as two fingers of 0.50 um
+   * - MN3
+     - 1.90
+     - 0.13
+     - pulls lsb low while CLK is high, two fingers of 0.95 um
+   * - MN4
+     - 2.85
+     - 0.13
+     - pulls ls low while clkb is high, three fingers of 0.95 um
+   * - MP3, MP4
+     - 0.15
+     - 0.50, 0.80
+     - the shifter's cross-coupled PMOS on ls and lsb
+   * - MP5, MN5
+     - 0.60, 0.40
+     - 0.13
+     - clkh from lsb
+   * - MP6, MP7
+     - 0.30
+     - 0.13
+     - precharge of sb and rb
+   * - MP8, MP9
+     - 0.30
+     - 0.13
+     - cross-coupled PMOS of the sense amplifier
+   * - MN6, MN7
+     - 0.50
+     - 0.13
+     - cross-coupled NMOS of the sense amplifier
+   * - MN8, MN9
+     - 0.90
+     - 0.13
+     - input pair on D and db
+   * - MN10
+     - 1.80
+     - 0.13
+     - tail on clkh, two fingers of 0.90 um
+   * - MN11
+     - 0.15
+     - 0.35
+     - leaker between n1 and n2
+   * - MP10, MP11, MN12, MN13
+     - 1.00, 0.30, 0.80, 0.80
+     - 0.13
+     - the NAND that drives Q
+   * - MP12, MP13, MN14, MN15
+     - 0.30, 0.30, 0.40, 0.40
+     - 0.13
+     - the NAND that drives qb
+
+The shifter's NMOS have a VDDL gate drive only, so they must overcome the cross-coupled PMOS where they are weakest, at ss, -40 C and the lowest VDDL. MP3 and MP4 therefore have long channels, and MP2 is wide because the rise of clkb starts the precharge. The leaker is long and narrow, so that it holds the low side without slowing the evaluation. These sizes are those of the committed schematic, set before this layout was drawn, and this document does not repeat that study. On the schematic, ``signoff sim signoff/uccelldecks.toml lcsa_capture --schematic`` counted no wrong capture at typ and at slow at -40, 25 and 125 C, and the same command with ``-j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counted none at either VDDL.
+
+The layout has three parts. The shifter's PMOS strip stands at the left edge over MN4's three fingers, MN3's two fingers and MN2 in one NMOS strip, and MN4, MN3 and MN2 take CLK and clkb on poly bars over it. The island follows, as near as NW.b1 lets it stand, with its tie at its left end and MP2's fingers, the VDDL source and MP1 in one strip. CLK reaches MP2 on a poly bar under the island strip and the shifter on the bar over it, and the pin joins the two bars between the shifter and the island. clkb leaves the island on a Metal2 track over the VDDL via pad. MN1 stands above the island's db column and MN5 above MN1, and their VSS drops to the rail just right of the island. D runs on one poly bar from MP1 through MN1 to MN8, under that drop, with its pin between the drop and the input pair. Right of the notch, the precharge strip holds MP5, MP6 and MP8 and the output strip MP9, MP7 and the latch's PMOS, with MP10 at the far end. Under them stand the input pair with MN10, the cross-coupled strip MN6, MN11 and MN7, and the latch's NMOS. MN6 and MP8 share one gate line and MN7 and MP9 a second, and MN11's gate rises between them to VDD, so that sb and rb each cross to the other side's line once on Metal1. The output strip is spread at MP7 so that the latch's NMOS stand under their PMOS clear of the cross-coupled strip. The latch's columns n4 and n5 carry contacts only to keep that pitch. db, lsb, n1, n2, n3, sb, rb and clkh take Metal2 where they cross other nets. Metal2 keeps out of the edge keep-out, and only the VDDL via stack on the island's tie reaches the Metal3 rail.
+
+The cell takes 33 sites, 15.84 um, against the architecture's bound of 29 sites of sg13g2_dfrbp_1, so it is 4 sites and 7.255 um2 larger. The VDDH PMOS need 2.48 um of the PMOS row left of the island and 5.79 um right of it, and the island with its tie and the NW.b1 spacing on each side takes 6.49 um of the row between them. In 33 sites 0.24 um of the row is left over. By the same arithmetic the PMOS alone would fit in 31 sites. The split of the sense amplifier's PMOS into two strips and the spread at MP7, which align the cross-coupled pairs and the latch with their NMOS so that every crossing closes on one Metal1 line or one Metal2 track, take the rest. Narrower arrangements were laid out on paper for this drawing and not drawn.
+
+In the run named under Cell sizes the cell passes drc, abutment, lvs, pex, lef, original and rebuilt. ``make domains`` at the same commit reports no finding and the island 1.800 um from the nearest VDDH NWell, and ``make access`` passes with both track sets. The wiring capacitors of the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcsa_x1`` writes sum to 18.16 fF, of which 2.53 fF are on sb, 2.16 fF on rb, 1.76 fF on clkh and 2.94 fF on lsb.
+
+``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --at temp=-40,25,125`` at commit 17a5c60 simulates the extracted cell and counts no wrong capture at typ and slow at all three temperatures, and ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counts none at either VDDL.
+
+The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of the lcsa_capture decks that signoff sim wrote at slow and 125 C and at typ and 25 C, outside the repository, write out CLK and the four Q, with the schematic's kit inverters as drivers in both and either the schematic flop or the extracted one. The delay runs from CLK rising through 50% of VDDL to Q crossing 50% of VDDH, and the table gives the mean over the 14 transitions of each sense, whose spread is within 50 ps of the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 28
+
+   * - point
+     - Q
+     - schematic (ps)
+     - extracted (ps)
+     - extracted over schematic
+   * - slow, 125 C
+     - rising
+     - 761.1
+     - 854.7
+     - 1.123
+   * - slow, 125 C
+     - falling
+     - 888.6
+     - 1011.6
+     - 1.138
+   * - typ, 25 C
+     - rising
+     - 460.6
+     - 507.6
+     - 1.102
+   * - typ, 25 C
+     - falling
+     - 533.4
+     - 597.5
+     - 1.120
+
+The schematic's devices take the kit model's default pre_layout=1, with an allowance for overlap capacitance, and the extracted ones pre_layout=0 with the drawn wiring, so the ratio is not the wiring's share alone.
