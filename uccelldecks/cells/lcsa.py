@@ -29,9 +29,9 @@ PMOS_CEILING = PSD_BAND[1] - RULES["pSD_i"]
 ABOVE_ISLAND = ISLAND_WINDOW[1] + RULES["NW_d"]
 RAIL = sum(VDDL_RAIL) // 2
 
-# Metal2 tracks; the lowest keeps its vias clear of the keep-out, and the highest stays under the one at the top
+# the lowest and highest Metal2 tracks, their vias clear of the keep-out at the edges
 LOW_TRACK = METAL2_KEEPOUT + VIA_PAD // 2
-TOP_TRACK = ROW_HEIGHT - METAL2_KEEPOUT - VIA_PAD // 2 - 125
+TOP_TRACK = ROW_HEIGHT - METAL2_KEEPOUT - VIA_PAD // 2
 
 SHIFTER_UPPER = ["ls", "MP4", "VDD", "MP3", "lsb"]
 SHIFTER_LOWER = ["ls", "MN4.1", "VSS", "MN4.2", "ls", "MN4.3", "VSS", "MN3.1", "lsb", "MN3.2", "VSS", "MN2", "clkb"]
@@ -166,11 +166,6 @@ def gate_span(canvas, device):
     return x, left, right, bottom, top
 
 
-def join(canvas, net, points):
-    # Metal1 through the points, the first and last on columns or pads
-    canvas.m1(net, points)
-
-
 def shifter(canvas, strips, at):
     upper, lower = strips["shifter_upper"], strips["shifter_lower"]
     lower_top = lower.bottom_top(lower.gates["MN4.1"][2])[1]
@@ -187,30 +182,28 @@ def shifter(canvas, strips, at):
     bar(canvas, "CLK", lower.gates["MN3.1"][0], at["clk"], bar_y)
     x, left, right, bottom, top = gate_span(canvas, "MN2")
     canvas.add("poly", (left, top, right, bar_y + POLY_HALF), "CLK")
-    # the contact stands high on the bar, so that its pad keeps M1_b to clkb's via on the column beside it
-    at["clk_high"] = bar_y + RULES["M1_b"] // 2 - 55
-    canvas.add("poly", (at["clk"] - POLY_HALF, bar_y, at["clk"] + POLY_HALF, at["clk_high"]), "CLK")
-    poly_contact(canvas, "CLK", at["clk"], at["clk_high"])
+    at["clk_high"] = bar_y
+    poly_contact(canvas, "CLK", at["clk"], bar_y)
 
     # ls joins its columns and MP3's gate on a line clear above clkb's pad
     ls_y = at["clkb"][1] + PAD // 2 + RULES["M1_b"] + HALF
     column, _, low_top = lower.metal("ls", 0)
     _, high_bottom, _ = upper.metal("ls")
-    join(canvas, "ls", [(column, low_top - HALF), (column, high_bottom + HALF)])
+    canvas.m1("ls", [(column, low_top - HALF), (column, high_bottom + HALF)])
     second, _, second_top = lower.metal("ls", 1)
-    join(canvas, "ls", [(second, second_top - HALF), (second, ls_y)])
+    canvas.m1("ls", [(second, second_top - HALF), (second, ls_y)])
     riser = lower.x["lsb"][0]
     mp3 = riser - HALF - RULES["M1_b"] - PAD // 2
     x, left, right, bottom, top = gate_span(canvas, "MP3")
     canvas.add("poly", (left, ls_y - POLY_PAD // 2, right, bottom), "ls")
     poly_contact(canvas, "ls", mp3, ls_y)
-    join(canvas, "ls", [(column, ls_y), (mp3, ls_y)])
+    canvas.m1("ls", [(column, ls_y), (mp3, ls_y)])
 
     # lsb from its NMOS column up to its PMOS column, and MP4's gate on the Metal2 track over the PMOS
     _, _, lsb_top = lower.metal("lsb")
     lsb_column, lsb_bottom, _ = upper.metal("lsb")
     jog = lsb_bottom - RULES["M1_b"]
-    join(canvas, "lsb", [(riser, lsb_top - HALF), (riser, jog), (lsb_column, jog), (lsb_column, lsb_bottom + HALF)])
+    canvas.m1("lsb", [(riser, lsb_top - HALF), (riser, jog), (lsb_column, jog), (lsb_column, lsb_bottom + HALF)])
     canvas.via1("lsb", lsb_column, TOP_TRACK)
     x, left, right, bottom, top = gate_span(canvas, "MP4")
     mp4_y = upper_bottom - RULES["Cnt_e"] - CONTACT // 2
@@ -229,9 +222,9 @@ def island(canvas, strips, at):
     near, near_bottom, _ = island.metal("VDDL", 0)
     far, far_bottom, _ = island.metal("VDDL", 1)
     strap = RAIL_HALF + RULES["M1_e"] + HALF
-    join(canvas, "VDDL", [(tap, tap_y), (near, tap_y)])
-    join(canvas, "VDDL", [(near, near_bottom + HALF), (near, strap), (far, strap), (far, far_bottom + HALF)])
-    join(canvas, "VDDL", [(tap, tap_y), (tap, RAIL)])
+    canvas.m1("VDDL", [(tap, tap_y), (near, tap_y)])
+    canvas.m1("VDDL", [(near, near_bottom + HALF), (near, strap), (far, strap), (far, far_bottom + HALF)])
+    canvas.m1("VDDL", [(tap, tap_y), (tap, RAIL)])
     canvas.via1("VDDL", tap, RAIL, along="square")
     canvas.via2("VDDL", tap, RAIL)
     # the Metal2 between the vias meets Mn_d along the rail, so that clkb's track passes under it
@@ -249,10 +242,10 @@ def island(canvas, strips, at):
     # pad, so that no Metal2 crosses CLK's pin
     track = RAIL + VIA_PAD // 2 + RULES["Mn_b"] + RULES["Mn_a"] // 2
     column, _, top = island.metal("clkb")
-    join(canvas, "clkb", [(column, top - HALF), (column, track)])
+    canvas.m1("clkb", [(column, top - HALF), (column, track)])
     canvas.via1("clkb", column, track)
     inverter, _, inverter_top = lower.metal("clkb")
-    join(canvas, "clkb", [(inverter, inverter_top - HALF), (inverter, track)])
+    canvas.m1("clkb", [(inverter, inverter_top - HALF), (inverter, track)])
     canvas.via1("clkb", inverter, track)
     x, y = at["clkb"]
     canvas.via1("clkb", x, y, along="square")
@@ -293,7 +286,7 @@ def inputs(canvas, strips, at):
     # db up from the island to the input NMOS, and on a Metal2 track over the channel to MN9
     column, _, low_top = island.metal("db")
     _, high_bottom, _ = inverter.metal("db")
-    join(canvas, "db", [(column, low_top - HALF), (column, high_bottom + HALF)])
+    canvas.m1("db", [(column, low_top - HALF), (column, high_bottom + HALF)])
     at["db_track"] = pair_top + RULES["Cnt_e"] + CONTACT // 2
     canvas.via1("db", column, at["db_track"])
     mn9 = canvas.gate_x("MN9")[0]
@@ -303,7 +296,7 @@ def inputs(canvas, strips, at):
 
     # the VSS of the input and clkh inverters drops to the rail right of the island
     _, _, clock_top = strips["clock"].metal("VSS")
-    join(canvas, "VSS", [(at["drop"], clock_top - HALF), (at["drop"], 0)])
+    canvas.m1("VSS", [(at["drop"], clock_top - HALF), (at["drop"], 0)])
 
 
 def clock(canvas, strips, at):
@@ -321,8 +314,8 @@ def clock(canvas, strips, at):
     clkh_column, clkh_bottom, _ = precharge.metal("clkh")
     column, low, top = clock_lower.metal("clkh")
     line_y = (low + top) // 2
-    join(canvas, "clkh", [(column, line_y), (clkh_column, line_y), (clkh_column, clkh_bottom + HALF)])
-    join(canvas, "clkh", [(ground, at["db_track"]), (ground, line_y)])
+    canvas.m1("clkh", [(column, line_y), (clkh_column, line_y), (clkh_column, clkh_bottom + HALF)])
+    canvas.m1("clkh", [(ground, at["db_track"]), (ground, line_y)])
 
     # lsb from the shifter on the track over the PMOS to MN5's pad, and down beside it to MP5 over MN9's pad
     clock_top = clock_lower.bottom_top(clock_lower.gates["MN5"][2])[1]
@@ -364,7 +357,7 @@ def sense(canvas, strips, at):
     n1_track = LOW_TRACK + VIA_PAD // 2 + RULES["Mn_b"] + VIA_SIDE // 2
     for strip in (pair, cross):
         x, _, top = strip.metal("n1")
-        join(canvas, "n1", [(x, top - HALF), (x, n1_track)])
+        canvas.m1("n1", [(x, top - HALF), (x, n1_track)])
         canvas.via1("n1", x, n1_track)
     canvas.m2("n1", [(pair.x["n1"][0], n1_track), (cross.x["n1"][0], n1_track)])
     at["rb_track"] = n1_track
@@ -378,7 +371,7 @@ def sense(canvas, strips, at):
     x, left, right, bottom, top = gate_span(canvas, "MN6")
     canvas.add("poly", (left, rb_y - POLY_PAD // 2, rb_x, rb_y + POLY_PAD // 2), "rb")
     rb_low, _, rb_low_top = cross.metal("rb")
-    join(canvas, "rb", [(rb_x, rb_y), (rb_low, rb_y)])
+    canvas.m1("rb", [(rb_x, rb_y), (rb_low, rb_y)])
 
     # sb's gates MN7 and MP9 meet on a bar high under MP9, above the leaker's contact; sb reaches MN7's line on
     # Metal1 clear above rb's line and clear of rb's column
@@ -390,11 +383,11 @@ def sense(canvas, strips, at):
     sb_x = rb_low - HALF - RULES["M1_b"] - HALF
     poly_contact(canvas, "sb", sb_x, sb_y, metal="y")
     canvas.add("poly", (sb_x, sb_y - POLY_PAD // 2, mn7_right, sb_y + POLY_PAD // 2), "sb")
-    join(canvas, "sb", [(sb, sb_y), (sb_x, sb_y)])
+    canvas.m1("sb", [(sb, sb_y), (sb_x, sb_y)])
 
     # sb straight up to its PMOS column, rb up and over to its own
     _, high_bottom, _ = precharge.metal("sb")
-    join(canvas, "sb", [(sb, sb_top - HALF), (sb, high_bottom + HALF)])
+    canvas.m1("sb", [(sb, sb_top - HALF), (sb, high_bottom + HALF)])
     rb_high, rb_high_bottom, _ = output.metal("rb")
     at["rb_joins"] = (rb_low, rb_low_top, rb_high, rb_high_bottom)
 
@@ -405,10 +398,9 @@ def sense(canvas, strips, at):
     poly_contact(canvas, "VDD", leaker, vdd_y, metal="x")
     vdd = precharge.x["VDD"][1]
     _, vdd_bottom, _ = precharge.metal("VDD", 1)
-    join(canvas, "VDD", [(leaker, vdd_y), (vdd, vdd_y), (vdd, vdd_bottom + HALF)])
+    canvas.m1("VDD", [(leaker, vdd_y), (vdd, vdd_y), (vdd, vdd_bottom + HALF)])
 
-    # clkh to the precharge devices on the Metal2 track over the PMOS, MP6's contact clear of sb's column and of
-    # MP5's pad, MP7's clear of sb's bar and rb's column
+    # MP6 takes clkh on Metal1 from clkh's column, clear above MP5's pad and left of sb's column
     clkh_column = precharge.x["clkh"][0]
     mp6_line, _, _, _, _ = gate_span(canvas, "MP6")
     mp6_x = min(mp6_line, sb - HALF - RULES["M1_b"] - HALF)
@@ -418,7 +410,7 @@ def sense(canvas, strips, at):
         raise LayoutError(f"MP6's contact at {mp6_y} comes near MP5's diffusion")
     canvas.gate_contact("MP6", y=mp6_y, dx=mp6_x - mp6_line, metal_pad=False, endcaps="y")
     _, clkh_bottom, clkh_top = precharge.metal("clkh")
-    join(canvas, "clkh", [(clkh_column, clkh_bottom + HALF), (clkh_column, mp6_y), (mp6_x, mp6_y)])
+    canvas.m1("clkh", [(clkh_column, clkh_bottom + HALF), (clkh_column, mp6_y), (mp6_x, mp6_y)])
 
     # MP7's contact pad fills the gap between rb's upper column and the VDD column, under the VDD column
     mp7 = canvas.gate_x("MP7")[0]
@@ -438,7 +430,7 @@ def sense(canvas, strips, at):
     canvas.via1("clkh", clkh_column, (clkh_bottom + clkh_top) // 2)
     rb_low, rb_low_top, rb_high, rb_high_bottom = at["rb_joins"]
     jog = min(pad_bottom, mp7_y - VIA_PAD // 2) - RULES["M1_b"] - HALF
-    join(canvas, "rb", [(rb_low, rb_low_top - HALF), (rb_low, jog), (rb_high, jog), (rb_high, rb_high_bottom + HALF)])
+    canvas.m1("rb", [(rb_low, rb_low_top - HALF), (rb_low, jog), (rb_high, jog), (rb_high, rb_high_bottom + HALF)])
     canvas.m2("clkh", [(clkh_column, (clkh_bottom + clkh_top) // 2), (clkh_column, mp7_y), (mp7, mp7_y)])
 
     # sb and rb to the latch on Metal2
@@ -451,7 +443,7 @@ def sense(canvas, strips, at):
 def latch(canvas, strips, at):
     low, output = strips["latch"], strips["output"]
 
-    # sb's, Q's and rb's pairs share straight lines; qb's pair, 30 nm apart, meet on a bar high under MP11
+    # sb's, Q's and rb's pairs share straight lines, and qb's pair, 30 nm apart, meet on a bar
     for upper, lower in (("MP10", "MN12"), ("MP13", "MN15"), ("MP12", "MN14")):
         canvas.join_gates(upper, lower)
     # the bar stays below the wide Q column's diffusion beside MP11
@@ -484,7 +476,7 @@ def latch(canvas, strips, at):
     q_high, q_high_bottom, _ = output.metal("Q")
     _, vdd_bottom, _ = output.metal("VDD", 3)
     q_jog = vdd_bottom - RULES["M1_b"] - HALF
-    join(canvas, "Q", [(q_low, q_low_top - HALF), (q_low, q_jog), (q_high, q_jog), (q_high, q_high_bottom + HALF)])
+    canvas.m1("Q", [(q_low, q_low_top - HALF), (q_low, q_jog), (q_high, q_jog), (q_high, q_high_bottom + HALF)])
     canvas.pin("Q", (q_low - HALF, q_low_bottom, q_low + HALF, q_jog + HALF))
 
     # sb's contact left of Q's column, under the jog, reached from the sense amplifier on Metal2
@@ -506,8 +498,8 @@ def latch(canvas, strips, at):
     qb_x = q_high - HALF - RULES["M1_b"] - CONTACT // 2
     mn13 = canvas.gate_x("MN13")[0]
     canvas.gate_contact("MN13", y=qb_y, dx=qb_x - mn13, metal_pad=False, endcaps="y")
-    join(canvas, "qb", [(qb_low, qb_low_top - HALF), (qb_low, qb_y), (qb_x, qb_y)])
-    join(canvas, "qb", [(qb_high, qb_y), (qb_high, qb_high_bottom + HALF)])
+    canvas.m1("qb", [(qb_low, qb_low_top - HALF), (qb_low, qb_y), (qb_x, qb_y)])
+    canvas.m1("qb", [(qb_high, qb_y), (qb_high, qb_high_bottom + HALF)])
 
     # Q to its line above qb's, clear of qb's upper column
     q_line = canvas.gate_x("MP13")[0]
@@ -516,5 +508,5 @@ def latch(canvas, strips, at):
     if q_y > output.bottom_top(output.gates["MP13"][2])[0] - RULES["Cnt_e"] - CONTACT // 2:
         raise LayoutError(f"Q's contact at {q_y} comes near MP13")
     canvas.gate_contact("MP13", y=q_y, dx=q_x - q_line, metal_pad=False, endcaps="y")
-    join(canvas, "Q", [(q_high, q_y), (q_x, q_y)])
+    canvas.m1("Q", [(q_high, q_y), (q_x, q_y)])
 
