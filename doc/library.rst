@@ -83,7 +83,7 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
 
-The row of uc_lcsa_x1 comes from a later run, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt`` with signoff 1.6c at commit 17a5c60, on GDS built by ``make cells``.
+The row of uc_lcsa_x1 comes from a later run, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt`` with signoff 1.6c at commit aa5e2a4, on GDS built by ``make cells``.
 
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it one site narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
@@ -380,11 +380,11 @@ The layout has three parts. The shifter's PMOS strip stands at the left edge ove
 
 The cell takes 33 sites, 15.84 um, against the architecture's bound of 29 sites of sg13g2_dfrbp_1, so it is 4 sites and 7.255 um2 larger. The VDDH PMOS need 2.48 um of the PMOS row left of the island and 5.79 um right of it, and the island with its tie and the NW.b1 spacing on each side takes 6.49 um of the row between them. In 33 sites 0.24 um of the row is left over. By the same arithmetic the PMOS alone would fit in 31 sites. The split of the sense amplifier's PMOS into two strips and the spread at MP7, which align the cross-coupled pairs and the latch with their NMOS so that every crossing closes on one Metal1 line or one Metal2 track, take the rest. Narrower arrangements were laid out on paper for this drawing and not drawn.
 
-In the run named under Cell sizes the cell passes drc, abutment, lvs, pex, lef, original and rebuilt. ``make domains`` at the same commit reports no finding and the island 1.800 um from the nearest VDDH NWell, and ``make access`` passes with both track sets. The wiring capacitors of the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcsa_x1`` writes sum to 18.16 fF, of which 2.53 fF are on sb, 2.16 fF on rb, 1.76 fF on clkh and 2.94 fF on lsb.
+In the run named under Cell sizes the cell passes drc, abutment, lvs, pex, lef, original and rebuilt. ``make domains`` at the same commit reports no finding and the island 1.800 um from the nearest VDDH NWell, and ``make access`` passes with both track sets. The wiring capacitors of the netlist that ``signoff extract signoff/uccelldecks.toml uc_lcsa_x1`` writes sum to 18.11 fF, of which 2.53 fF are on sb, 2.16 fF on rb, 1.76 fF on clkh and 2.90 fF on lsb.
 
-``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --at temp=-40,25,125`` at commit 17a5c60 simulates the extracted cell and counts no wrong capture at typ and slow at all three temperatures, and ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counts none at either VDDL.
+``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --at temp=-40,25,125`` at commit aa5e2a4 simulates the extracted cell and counts no wrong capture at typ and slow at all three temperatures, and ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counts none at either VDDL.
 
-The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of the lcsa_capture decks that signoff sim wrote at slow and 125 C and at typ and 25 C, outside the repository, write out CLK and the four Q, with the schematic's kit inverters as drivers in both and either the schematic flop or the extracted one. The delay runs from CLK rising through 50% of VDDL to Q crossing 50% of VDDH, and the table gives the mean over the 14 transitions of each sense, whose spread is within 50 ps of the mean.
+The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of the lcsa_capture decks that signoff sim wrote at slow and 125 C and at typ and 25 C, outside the repository and run with ngspice at commit aa5e2a4, write out CLK and the four Q, with the schematic's kit inverters as drivers in both and either the schematic flop or the extracted one. The delay runs from CLK rising through 50% of VDDL to Q crossing 50% of VDDH, and the table gives the mean over the 14 transitions of each sense, whose spread is within 50 ps of the mean.
 
 .. list-table::
    :header-rows: 1
@@ -398,22 +398,22 @@ The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of 
    * - slow, 125 C
      - rising
      - 761.1
-     - 854.7
-     - 1.123
+     - 854.1
+     - 1.122
    * - slow, 125 C
      - falling
      - 888.6
-     - 1011.6
+     - 1010.9
      - 1.138
    * - typ, 25 C
      - rising
      - 460.6
-     - 507.6
-     - 1.102
+     - 507.2
+     - 1.101
    * - typ, 25 C
      - falling
      - 533.4
-     - 597.5
-     - 1.120
+     - 597.1
+     - 1.119
 
 The schematic's devices take the kit model's default pre_layout=1, with an allowance for overlap capacitance, and the extracted ones pre_layout=0 with the drawn wiring, so the ratio is not the wiring's share alone.
