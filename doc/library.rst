@@ -374,7 +374,7 @@ uc_lcsa_x1 is the rival flop that the specification compares uc_lcfff_x1 with. I
      - 0.13
      - the NAND that drives qb
 
-The shifter's NMOS have a VDDL gate drive only, so they must overcome the cross-coupled PMOS where they are weakest, at ss, -40 C and the lowest VDDL. MP3 and MP4 therefore have long channels, and MP2 is wide because the rise of clkb starts the precharge. The leaker is long and narrow, so that it holds the low side without slowing the evaluation. These sizes are those of the committed schematic, set before this layout was drawn, and this document does not repeat that study. On the schematic, ``signoff sim signoff/uccelldecks.toml lcsa_capture --schematic`` counted no wrong capture at typ and at slow at -40, 25 and 125 C, and the same command with ``-j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counted none at either VDDL.
+The shifter's NMOS have a VDDL gate drive only, so they must overcome the cross-coupled PMOS where they are weakest, at ss, -40 C and the lowest VDDL. MP3 and MP4 therefore have long channels, and MP2 is wide because the rise of clkb starts the precharge. The leaker is long and narrow, so that it holds the low side without slowing the evaluation. These sizes are those of the committed schematic, set before this layout was drawn, and this document does not repeat that study. On the schematic, ``signoff sim signoff/uccelldecks.toml lcsa_capture --schematic`` at commit 17a5c60 counted no wrong capture at typ and at slow at -40, 25 and 125 C, and the same command with ``-j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counted none at either VDDL.
 
 The layout has three parts. The shifter's PMOS strip stands at the left edge over MN4's three fingers, MN3's two fingers and MN2 in one NMOS strip, and MN4, MN3 and MN2 take CLK and clkb on poly bars over it. The island follows, as near as NW.b1 lets it stand, with its tie at its left end and MP2's fingers, the VDDL source and MP1 in one strip. CLK reaches MP2 on a poly bar under the island strip and the shifter on the bar over it, and the pin joins the two bars between the shifter and the island. clkb leaves the island on a Metal2 track over the VDDL via pad. MN1 stands above the island's db column and MN5 above MN1, and their VSS drops to the rail just right of the island. D runs on one poly bar from MP1 through MN1 to MN8, under that drop, with its pin between the drop and the input pair. Right of the notch, the precharge strip holds MP5, MP6 and MP8 and the output strip MP9, MP7 and the latch's PMOS, with MP10 at the far end. Under them stand the input pair with MN10, the cross-coupled strip MN6, MN11 and MN7, and the latch's NMOS. MN6 and MP8 share one gate line and MN7 and MP9 a second, and MN11's gate rises between them to VDD, so that sb and rb each cross to the other side's line once on Metal1. The output strip is spread at MP7 so that the latch's NMOS stand under their PMOS clear of the cross-coupled strip. The latch's columns n4 and n5 carry contacts only to keep that pitch. db, lsb, n1, n2, n3, sb, rb and clkh take Metal2 where they cross other nets. Metal2 keeps out of the edge keep-out, and only the VDDL via stack on the island's tie reaches the Metal3 rail.
 

@@ -24,7 +24,6 @@ EDGE = max(RULES["Act_b"] // 2, RULES["pSD_c"] - PSD_BAND_OVERHANG)
 
 # rows the wells and implants leave to NMOS and PMOS
 NMOS_FLOOR = TAP_PSD_HALF + RULES["pSD_j"]
-NMOS_CEILING = min(NWELL_BOTTOM - RULES["NW_d"], PSD_BAND[0] - RULES["pSD_j"])
 PMOS_CEILING = PSD_BAND[1] - RULES["pSD_i"]
 ABOVE_ISLAND = ISLAND_WINDOW[1] + RULES["NW_d"]
 RAIL = sum(VDDL_RAIL) // 2
