@@ -1,7 +1,7 @@
 import math
 
 from uccelldecks.layout.canvas import Canvas, LayoutError
-from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, NWELL_BOTTOM, PSD_BAND,
+from uccelldecks.tech import (AREAS, ISLAND_EDGE, ISLAND_WINDOW, METAL2_KEEPOUT, PSD_BAND,
                               PSD_BAND_OVERHANG, RAIL_HALF, ROW_HEIGHT, RULES, TAP_PSD_HALF, VDDL_RAIL)
 
 SITES = 33
