@@ -11,6 +11,7 @@ from uccelldecks.bench import flop
 from uccelldecks.bench.dfrbp import DFRBP
 from uccelldecks.bench.flop import BenchError, Least, Setting, Trial
 from uccelldecks.bench.lcfff import LCFFF
+from uccelldecks.bench.lcsa import LCSA
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_NGSPICE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
@@ -482,7 +483,7 @@ def schematic(folder, corner, monkeypatch):
     header.write_text(f".lib {KIT_NGSPICE / 'models/cornerMOSlv.lib'} {corner['library']}\n.temp {corner['temp']}\n"
                       f".param vdd={corner['vdd']}\n.param vddl={corner['vddl']}\n")
     lines = [f".include {KIT_CELLS}"]
-    for cell in ("uc_pgen2_x1", "uc_lcfff_x1"):
+    for cell in ("uc_pgen2_x1", "uc_lcfff_x1", "uc_lcsa_x1"):
         text = (ROOT / f"cells/{cell}.cdl").read_text()
         lines += ["X" + line if line.startswith("M") else line for line in text.splitlines()]
     cells = folder / "cells.spice"
@@ -610,4 +611,18 @@ def test_dfrbp_captures_the_workload(tmp_path, monkeypatch, corner):
     setting = schematic(tmp_path, corner, monkeypatch)
     monkeypatch.setattr(flop, "CYCLES", 8)
     assert pattern_run(setting, "dfrbp", DFRBP)()["errors"] == 0
+
+
+# uc_lcsa_x1 takes its clock and D at VDDL from drivers on VDDL, and captures on the rising edge only.
+def test_lcsa_clocking():
+    assert LCSA.cases == ["rise_on_rise", "fall_on_rise"]
+    assert ("vddclock", "vddclock", "vddl") in flop.sources(LCSA)
+    assert ("vdddata", "vdddata", "vddl") in flop.sources(LCSA)
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW_HOT], ids=["typ", "slow"])
+def test_lcsa_captures_the_workload(tmp_path, monkeypatch, corner):
+    setting = schematic(tmp_path, corner, monkeypatch)
+    monkeypatch.setattr(flop, "CYCLES", 8)
+    assert pattern_run(setting, "lcsa", LCSA)()["errors"] == 0
 
