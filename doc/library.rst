@@ -51,7 +51,7 @@ The generator enforces two of these conventions itself. It refuses Metal2 inside
 Cell sizes
 ----------
 
-The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml`` at commit 8a47d65, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check, and the area ratio the lcfff_area_vs_dfrbp figure of its goals check.
+The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccelldecks.toml`` at commit 8afe347, on GDS freshly built from the project's sources by ``make cells``. The area is the CELL.area_um2 figure of its lvs check, and the area ratio the lcfff_area_vs_dfrbp figure of its goals check.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +83,9 @@ The figures below come from one run of signoff 1.6c, ``signoff run signoff/uccel
      - 52.62
      - reference, from the kit's LEF and the specification's area goal
 
-The row of uc_lcsa_x1 comes from a later run, ``signoff run signoff/uccelldecks.toml --only drc,abutment,lvs,pex,lef,original,rebuilt`` with signoff 1.6c at commit aa5e2a4, on GDS built by ``make cells``.
-
 The specification's area goal for uc_lcfff_x1 is no more than the area of sg13g2_dfrbp_1, and the cell meets it one site narrower than the kit reference. The devices of X sit together, with X's discharge stack above the island beside the precharge and keeper PMOS, and S's wires run clear of X's line.
 
-Both cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. Its spec check met every row that it measured, the pulse, capture, keeper, write and pulse_hold rows among them. Signoff's pending list gives each item that the run still failed, with its reason.
+The three cells pass the drc, abutment, lvs, pex, lef, original and rebuilt checks in that run, and its faults check catches the three faults of the domains deck. Its spec check met every row that it measured except lcfff_dq, the pulse, capture, keeper, write, pulse_hold, lcfff and lcsa rows among them. Signoff's pending list gives each item that the run still failed, with its reason.
 
 The pulse generator
 -------------------
@@ -534,3 +532,33 @@ The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of 
      - 1.119
 
 The schematic's devices take the kit model's default pre_layout=1, with an allowance for overlap capacitance, and the extracted ones pre_layout=0 with the drawn wiring, so the ratio is not the wiring's share alone.
+
+The lcsa bench runs uc_lcsa_x1 on the workload and with the methods of the lcfff and dfrbp benches, four flops at 200 MHz with CLK and D from kit inverters on VDDL. Its D-to-Q is the least over the D arrival time, which may lie after CLK's edge at the pin because the level shifter delays clkh. The table gives its figures in the signoff run named under Cell sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - errors
+     - dq_ps
+     - power_uw
+     - energy_fj
+     - leak_nw
+     - fmax_mhz
+   * - typ
+     - 0
+     - 600.79
+     - 16.563
+     - 82.751
+     - 0.29319
+     - 522.46
+   * - slow
+     - 0
+     - 1051.1
+     - 13.143
+     - 65.685
+     - 1.5658
+     - 297.75
+
+Each row of the specification on uc_lcsa_x1 is met. The worse D-to-Q is a falling D at both corners, 600.79 ps at typ against 420.65 ps for a rising D. The goal that uc_lcfff_x1's power-delay product be at most 0.8 of uc_lcsa_x1's is met at 0.510 in the same run.
