@@ -6,12 +6,12 @@
 MP1 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN1 clkb CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 * the pulse lasts three inverter delays, CLK to clkdb after a rising edge and clkb to clkd after a falling one
-* The middle inverters have 0.36 um channels and the chain and XNOR devices are single fingers up to 1.12 um,
+* The middle inverters have 0.30 um channels and the chain and XNOR devices are single fingers up to 1.12 um,
 * so that the devices rather than the wiring set the delay.
-MP2 slow clkb VDD VDD sg13_lv_pmos m=1 w=1.12u l=360.00n ng=1
-MN2 slow clkb VSS VSS sg13_lv_nmos m=1 w=700.00n l=360.00n ng=1
-MP3 clkdb slow VDD VDD sg13_lv_pmos m=1 w=1.12u l=360.00n ng=1
-MN3 clkdb slow VSS VSS sg13_lv_nmos m=1 w=960.00n l=360.00n ng=1
+MP2 slow clkb VDD VDD sg13_lv_pmos m=1 w=1.12u l=300.00n ng=1
+MN2 slow clkb VSS VSS sg13_lv_nmos m=1 w=700.00n l=300.00n ng=1
+MP3 clkdb slow VDD VDD sg13_lv_pmos m=1 w=1.12u l=300.00n ng=1
+MN3 clkdb slow VSS VSS sg13_lv_nmos m=1 w=960.00n l=300.00n ng=1
 * clkd, CLK after the delay
 MP9 clkd clkdb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN9 clkd clkdb VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
