@@ -209,7 +209,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - The generator and its CLK driver take 163 fJ a cycle at typ and 25 C after extraction, 138 fJ in the schematic against 111 fJ for the paper's structure, and the cell grew from 18 to 28 sites.
      - Check the quarter share against the flop's energy row once the lcfff bench exists, and shrink the chain if needed.
-     - Restated. In ``signoff run signoff/uccelldecks.toml`` (signoff 1.6c) at commit 8a47d65 the generator and its CLK driver take 188.63 fJ a cycle at typ and 25 C, so a quarter share is 47.16 fJ against the flop's energy row of 120 fJ. The rise over the first cell comes from the long-channel gates of the middle inverters on clkb and slow. The P net with four flops and 10 fF of wiring takes about half of the total, which the chain cannot change. Whether the flop meets its row with this share is judged when the lcfff bench exists. Listed.
+     - Closed. In ``signoff sim signoff/uccelldecks.toml pgen2 -j 2`` (signoff 1.6c) at commit a2ef8f8, with the 0.30 um channels, the generator and its CLK driver take 183.55 fJ a cycle at typ and 25 C, so a quarter share is 45.89 fJ. The lcfff bench charges that share to each flop, and its energy_fj of 110.03 fJ at typ met the flop's row of 120 fJ in the signoff run at commit 8afe347, with the 0.36 um channels. The P net with four flops and 10 fF of wiring takes about half of the generator's energy, which the chain cannot change.
    * - P7
      - minor
      - Comments and documents still described the transmission gate and a two-inverter delay.
@@ -219,7 +219,7 @@ Replacing the paper's pulse generator with the static XOR-type generator changes
      - minor
      - About a third of the pulse width comes from wiring, 301 and 341 ps in the schematic against 416 and 461 ps extracted at slow and -40 C, with 39 ps of margin to the 500 ps row.
      - Let the devices set the delay, for example with longer channels in the middle inverters.
-     - Closed. The middle inverters of the 17-site generator have 0.36 um channels. At slow the extracted pulses are 0.905 to 0.922 times the schematic's, and a scratch run of the bench deck at slow and -40 C with the cell's wiring capacitors removed gave a narrower pulse of 315.45 ps against 366.08 ps extracted, so the wiring lengthens it by 16.0%. The library document gives the figures under The pulse generator.
+     - Closed. The middle inverters of the 17-site generator have 0.30 um channels, 0.36 um until the VDDL sweep. At slow the extracted pulses are 0.893 to 0.914 times the schematic's at commit 1405755. With the 0.36 um channels they were 0.905 to 0.922 times, and a scratch run of the bench deck at slow and -40 C with the cell's wiring capacitors removed gave a narrower pulse of 315.45 ps against 366.08 ps extracted, so the wiring lengthens it by 16.0%. The library document gives the figures under The pulse generator.
 
 Review of the revision after the first cells
 --------------------------------------------
@@ -244,7 +244,7 @@ The plan's latest review read the revision that added the section on layout dens
      - serious
      - At slow, 125 C and VDDL 0.72 V the first generator passed 250 MHz and failed 280 MHz with D a quarter period early. At 400 MHz D changes 625 ps after each edge, before that generator's pulse ended 557 to 692 ps after the edge. The VDDL picker judged only captures at 100 MHz.
      - CLK to P falling plus the flop's hold is at most 560 ps at slow, 125 C and the slow corner's VDDL. The picker also judges write_margin and, once the lcfff bench exists, fmax and dq.
-     - Met for the generator with CLK edges of up to 100 ps, the max_transition that G2 of the review of the dense generator sets. The row pulse_hold holds the 560 ps with CLK at that slew, and scratch copies of its deck put CLK to P falling plus the hold between 550 and 560 ps at slow and 125 C. The library document gives the runs under The pulse generator. The picker's part belongs to the VDDL sweep. Listed there.
+     - Met for the generator with CLK edges of up to 100 ps, the max_transition that G2 of the review of the dense generator sets. The row pulse_hold holds the 560 ps with CLK at that slew. Scratch copies of its deck put CLK to P falling plus the hold between 550 and 560 ps at slow, 125 C and VDDL 0.72 V with the 0.36 um channels, and 40 to 55 ps inside the bound at VDDL 0.765 and 0.81 V with the present 0.30 um channels. The library document gives the runs under The pulse generator. The VDDL sweep judges pulse_hold, write_margin, lcfff_fmax and lcfff_dq at every candidate.
    * - H3
      - serious
      - The parasitic bound was set as a ratio at a VDDL not yet chosen. At the aim of a typical VDDL of 0.80 V the margin point is ss, -40 C and 0.67 V, where the 500 ps pulse ceiling allows a least write width of about 330 ps, which a cell exactly on the 1.3 times bound misses.
@@ -503,7 +503,7 @@ One reviewer who had no part in the change read the 17-site uc_pgen2_x1, the pge
      - serious
      - The lcfff_hold bench drove CLK with the 19 and 15 ps edges of sg13g2_inv_4. The bound of H2 failed from CLK edges of 120 ps from 20 to 80% at slow and 125 C, where the later end grew from 677 ps to 712 ps at 100 ps, 793 ps at 300 ps and 969 ps at 1 ns. After a falling edge clkb rises 58 ps after CLK, y falls 86 ps later, and P falls 172 ps after y through MN8 of 0.84 um.
      - Set CLK's max_transition from the hold budget and run pulse_hold at that slew, or speed up the falling-edge path.
-     - Met at a max_transition of 100 ps. lcfff_hold and the second generator of the pgen2 bench take CLK on linear ramps of that slew. At commit 8a47d65 the row pulse_hold counted no wrong capture, and scratch copies put the bound between 550 and 560 ps at slow and 125 C, less than 10 ps inside it. A faster falling-edge path was not tried, because it also narrows the pulse, and write_margin_low_vddl stands at 1.357 against its 1.25. The Liberty and the block's SDC must carry the max_transition. Listed.
+     - Met at a max_transition of 100 ps. lcfff_hold and the second generator of the pgen2 bench take CLK on linear ramps of that slew. At commit 8a47d65 the row pulse_hold counted no wrong capture, and scratch copies put the bound between 550 and 560 ps at slow and 125 C, less than 10 ps inside it. The VDDL sweep then found it failing from a typical VDDL of 0.85 V, and the middle inverters took 0.30 um channels, which leave 40 to 55 ps at slow, 125 C and VDDL 0.765 and 0.81 V (the library document, The pulse generator). A faster falling-edge path was not tried. The Liberty and the block's SDC must carry the max_transition. Listed.
    * - G3
      - minor
      - lcfff_hold toggled D at every edge, so it never changed D while P fell on a flop that already held D. That case needs about 20 ps more hold, 515 to 520 ps against 495 to 500 ps at slow, 125 C and VDDL 0.72 V.

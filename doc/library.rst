@@ -92,11 +92,11 @@ The pulse generator
 
 uc_pgen2_x1 is the static XOR-type generator that the architecture names as the fallback for the paper's structure, for the reason the review table gives under R8. CLK passes four inverters to its delayed copy clkd, a complex XNOR gate compares CLK with clkd, and an inverter with a 2.24 um PMOS in two fingers drives P. P rises after each CLK edge and falls three inverter delays later, at clkdb after a rising edge and at clkd after a falling one. The device names of the architecture's description of the paper's circuit do not apply to this cell.
 
-The two middle inverters, MP2 with MN2 and MP3 with MN3, have 0.36 um channels, and every other device has the kit's least length of 0.13 um. Their channels set the pulse width, so that the devices and not the wiring decide it. The first inverter's NMOS MN1 is narrower than its PMOS, so that on a slow CLK edge the chain switches after the XNOR and the pulse keeps its height. The channel length was chosen on the extracted cell. At 0.30, 0.34 and 0.36 um the pgen2 bench gave a narrower pulse of 324.24, 352.28 and 366.08 ps at slow and -40 C, in ``signoff sim signoff/uccelldecks.toml pgen2`` runs on layouts drawn from each sizing. The narrower pulse must exceed 1.25 times the flop's least write width at that point, 269.53 ps for a 0 with VDDL 50 mV low, at every CLK edge up to the cell's max_transition.
+The two middle inverters, MP2 with MN2 and MP3 with MN3, have 0.30 um channels, and every other device has the kit's least length of 0.13 um. Their channels set the pulse width, so that the devices and not the wiring decide it. The first inverter's NMOS MN1 is narrower than its PMOS, so that on a slow CLK edge the chain switches after the XNOR and the pulse keeps its height. The channel length was chosen on the extracted cell between two bounds. The narrower pulse must exceed 1.25 times the flop's least write width at slow and -40 C with VDDL 50 mV low, at every CLK edge up to the cell's max_transition, and the pulse must end early enough for the hold bound below at every VDDL that the sweep may choose. At 0.36 um the first bound held at the provisional VDDL with a margin of 1.357, but the VDDL sweep found the hold bound failing at slow and 125 C from a typical VDDL of 0.85 V, where the flop writes faster. At 0.30 um the pulse is about 11% narrower, and the document on VDDL gives both bounds at each candidate.
 
 The XNOR's two halves stand apart in the layout. The half on clkb and clkd (MP6, MP7, MN6 and MN7) stands at the left edge beside the first two inverters, which share their supply diffusion. The half on CLK and clkdb (MP4, MP5, MN4 and MN5) shares its PMOS diffusion with the last inverter and the driver and its NMOS diffusion with the last inverter. clkb, slow and clkdb then run only between neighbours, on Metal1 and on a poly bar that takes clkdb under clkd's column to MP9 and MP5. clkd returns to the left half on a Metal2 track under the NMOS, CLK reaches MP4 on a second one, and y and n3 join the halves on two tracks over the PMOS. Each output of the chain has one contact at the edge of its diffusion that faces the other row, so that the tracks pass clear of its Metal1. The cell takes 17 sites, so one generator shared by four flops costs each of them 4.25 sites.
 
-The table gives the wiring capacitance of the nets that set the pulse, summed over the capacitors on each net in the netlist that ``signoff extract signoff/uccelldecks.toml`` writes. The cell's wiring capacitance in all is 8.59 fF, its pex figure in the signoff run named under Cell sizes.
+The table gives the wiring capacitance of the nets that set the pulse, summed over the capacitors on each net in the netlist that ``signoff extract signoff/uccelldecks.toml`` writes. The cell's wiring capacitance in all was 8.59 fF with the 0.36 um channels, its pex figure in the signoff run at commit 8afe347, from which the table comes, and is 8.49 fF with the 0.30 um channels in the extraction of ``signoff sim`` at commit 1405755.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The table gives the wiring capacitance of the nets that set the pulse, summed ov
      - 0.584
      - VDD 0.237, y 0.223, VSS 0.112
 
-The pulse widths at slow come from ``signoff sim signoff/uccelldecks.toml pgen2 --corner slow --at temp=-40,25,125`` with signoff 1.6c, which simulates the extracted netlists of the cells built by ``make cells``, and from the same command with ``--schematic``. The architecture bounds the extracted widths to at most 1.15 times the schematic's at slow.
+The pulse widths at slow come from ``signoff sim signoff/uccelldecks.toml pgen2 -j 2`` with signoff 1.6c at commit 1405755, which simulates the extracted netlists of the cells built by ``make cells``, and from ``signoff sim signoff/uccelldecks.toml pgen2 --corner slow --schematic`` at the same commit. The table gives the generator driven by sg13g2_inv_4, and the second generator on 100 ps CLK ramps gave ratios within 0.002 of these. The architecture bounds the extracted widths to at most 1.15 times the schematic's at slow.
 
 .. list-table:: Pulses of the pgen2 bench at slow
    :header-rows: 1
@@ -141,30 +141,30 @@ The pulse widths at slow come from ``signoff sim signoff/uccelldecks.toml pgen2 
      - wider, extracted (ps)
      - ratio
    * - -40
-     - 404.31
-     - 366.08
-     - 0.905
-     - 424.58
-     - 391.66
-     - 0.922
-   * - 25
-     - 436.48
-     - 396.85
-     - 0.909
-     - 455.10
-     - 419.37
-     - 0.921
-   * - 125
-     - 473.90
-     - 432.78
+     - 362.94
+     - 324.20
+     - 0.893
+     - 374.97
+     - 342.42
      - 0.913
-     - 491.45
-     - 452.58
-     - 0.921
+   * - 25
+     - 388.31
+     - 349.23
+     - 0.899
+     - 397.56
+     - 363.08
+     - 0.913
+   * - 125
+     - 415.15
+     - 375.78
+     - 0.905
+     - 422.68
+     - 386.20
+     - 0.914
 
-The extracted pulses are narrower than the schematic's, so they meet the bound. The schematic's devices take the kit model's default pre_layout=1, which adds an allowance for layout overlap capacitance, and the extracted devices take pre_layout=0 and the drawn wiring in its place. Two scratch ngspice runs, not in the repository, of the bench deck that signoff sim wrote at slow and -40 C show how much of the width the devices set. With the cell's wiring capacitors removed from the extracted netlist the pulses were 315.45 and 344.31 ps, so the wiring lengthens the narrower pulse by 16.0%. With pre_layout=0 on the generator's schematic devices, which then have no overlap allowance but keep the source and drain areas that the kit's model takes from the width, they were 322.01 and 349.69 ps, and the extracted pulses are 1.137 and 1.120 times those. No row holds that ratio, and the pending list keeps it open.
+The extracted pulses are narrower than the schematic's, so they meet the bound. The schematic's devices take the kit model's default pre_layout=1, which adds an allowance for layout overlap capacitance, and the extracted devices take pre_layout=0 and the drawn wiring in its place. Two scratch ngspice runs, not in the repository, of the bench deck that signoff sim wrote at slow and -40 C on the 0.36 um channels of commit ae37fad show how much of the width the devices set. With the cell's wiring capacitors removed from the extracted netlist the pulses were 315.45 and 344.31 ps, so the wiring lengthens the narrower pulse by 16.0%. With pre_layout=0 on the generator's schematic devices, which then have no overlap allowance but keep the source and drain areas that the kit's model takes from the width, they were 322.01 and 349.69 ps, and the extracted pulses of that commit, 366.08 and 391.66 ps, were 1.137 and 1.120 times those. No row holds that ratio, and the pending list keeps it open.
 
-The pgen2 bench also prints end_ps, the later of the two delays from a CLK edge at the cell's pin to P falling below 50% of VDDH, and energy_fj, the energy that the generator and its sg13g2_inv_4 CLK driver draw from VDDH in one clock period, which holds two pulses. The two have a supply source of their own in the bench, and the flops on P stay on VDDH. The table gives the figures of ``signoff run signoff/uccelldecks.toml`` with signoff 1.6c at commit 8a47d65, on the GDS of ``make cells``, with ramp_end_ps for the second generator that the next paragraphs describe. The later end is the pulse after the falling edge, which starts one inverter delay later.
+The pgen2 bench also prints end_ps, the later of the two delays from a CLK edge at the cell's pin to P falling below 50% of VDDH, and energy_fj, the energy that the generator and its sg13g2_inv_4 CLK driver draw from VDDH in one clock period, which holds two pulses. The two have a supply source of their own in the bench, and the flops on P stay on VDDH. The table gives the figures of ``signoff sim signoff/uccelldecks.toml pgen2 -j 2`` with signoff 1.6c at commit a2ef8f8, on the extracted netlists of ``make cells``, with ramp_end_ps for the second generator that the next paragraphs describe. The later end is the pulse after the falling edge, which starts one inverter delay later.
 
 .. list-table:: Pulse end and energy of the pgen2 bench
    :header-rows: 1
@@ -179,56 +179,75 @@ The pgen2 bench also prints end_ps, the later of the two delays from a CLK edge 
      - CLK driver (fJ)
    * - typ
      - -40
-     - 398.71
-     - 436.51
-     - 188.10
-     - 169.04
-     - 19.06
+     - 364.90
+     - 402.50
+     - 182.83
+     - 163.78
+     - 19.05
    * - typ
      - 25
-     - 425.96
-     - 461.58
-     - 188.63
-     - 169.57
-     - 19.06
+     - 387.24
+     - 422.67
+     - 183.55
+     - 164.51
+     - 19.05
    * - typ
      - 125
-     - 466.45
-     - 497.72
-     - 191.25
-     - 171.84
-     - 19.40
+     - 419.00
+     - 450.12
+     - 186.06
+     - 166.67
+     - 19.39
    * - slow
      - -40
-     - 610.74
-     - 651.05
-     - 149.67
-     - 133.67
-     - 16.00
+     - 562.54
+     - 602.61
+     - 145.25
+     - 129.26
+     - 15.99
    * - slow
      - 25
-     - 642.88
-     - 681.34
-     - 149.97
-     - 134.12
-     - 15.85
+     - 589.13
+     - 627.42
+     - 145.92
+     - 130.08
+     - 15.84
    * - slow
      - 125
-     - 677.85
-     - 712.10
-     - 151.06
-     - 135.34
-     - 15.72
+     - 614.92
+     - 649.05
+     - 147.18
+     - 131.47
+     - 15.71
 
 D must not change before the flop has stopped writing, and at 400 MHz with D a quarter period before each edge D changes 625 ps after each edge. The architecture therefore bounds the delay from a CLK edge to P falling below 50%, plus the flop's hold after P falls, to at most 560 ps at slow, 125 C and the slow corner's VDDL. The flop's hold after P falls is negative, because D may change while P is still high as long as the rest of the pulse is too short to write the new bit.
 
-A slower CLK edge ends the pulse later. In a scratch run of the review named in the review table under G2, the later end at slow and 125 C grew from 677 ps with the edges of sg13g2_inv_4 to 712 ps with CLK edges of 100 ps from 20 to 80%, 793 ps with 300 ps and 969 ps with 1 ns, and the hold bound failed from 120 ps. The cell's CLK therefore has a max_transition of 100 ps, which the Liberty and a block's constraints must carry. The pgen2 bench drives a second generator, with the same four flops and 10 fF on P, through linear CLK ramps of that slew, and prints its widths and height under the same names, so that the pulse rows judge both generators. It prints that generator's later end as ramp_end_ps.
+A slower CLK edge ends the pulse later. In a scratch run of the review named in the review table under G2, on the 0.36 um channels, the later end at slow and 125 C grew from 677 ps with the edges of sg13g2_inv_4 to 712 ps with CLK edges of 100 ps from 20 to 80%, 793 ps with 300 ps and 969 ps with 1 ns, and the hold bound failed from 120 ps. The cell's CLK therefore has a max_transition of 100 ps, which the Liberty and a block's constraints must carry. The pgen2 bench drives a second generator, with the same four flops and 10 fF on P, through linear CLK ramps of that slew, and prints its widths and height under the same names, so that the pulse rows judge both generators. It prints that generator's later end as ramp_end_ps.
 
 The lcfff_hold bench tests the bound directly. CLK at the generator's pin has linear edges of 100 ps from 20 to 80%, and each D at its flop's pin is a 50 ps ramp whose 50% point lies 560 ps after each CLK edge's. For flops 0 and 1 D toggles at every edge, so that every pulse writes the opposite of the stored bit. For flops 2 and 3 D changes after every second edge, so that at every other edge the flop already holds D and D changes while P falls. A capture is wrong when Q, read 100 ps before the next edge, does not lie within 10% of VDDH of the rail that D stood at. The project's row pulse_hold allows no wrong capture at slow and -40, 25 and 125 C.
 
-Scratch copies of the bench's deck moved the change of D. With the 100 ps CLK edges at commit 8a47d65, ``signoff sim signoff/uccelldecks.toml lcfff_hold --corner slow --at temp=125`` on copies with D changing 460, 490, 520, 530, 540 and 550 ps after each edge counted 16, 8, 8, 8, 8 and 8 wrong captures, and the bench's own 560 ps none. CLK to P falling plus the hold therefore lies between 550 and 560 ps there, and the row holds with less than 10 ps to spare. With the edges of sg13g2_inv_4 and D toggling at every edge, at commit ae37fad, 480 ps gave 8 wrong captures and 500 ps none at slow and 125 C, so the flop's hold after P falls is about -180 to -200 ps. The schematic netlists, whose pulse is wider, gave 16 wrong captures at 560 ps and none from 600 ps at slow and 125 C in that older bench. The row judges the extracted cells.
+The hold depends on VDDL as well, because a higher VDDL writes the flop faster and so lets the tail of the pulse write a D that changes late. The signoff runs below move the change of D with ``--at data_change``, which overrides the deck's 560 ps, at slow and 125 C, and give the earliest change of D after each edge at which lcfff_hold counts no wrong capture. The runs at 0.30 um are at commit 1405755, and those at 0.32 and 0.36 um on copies of its schematic with those channels.
 
-A generator serves four flops, so a quarter of its energy counts against each flop's lcfff_energy row of at most 120 fJ a cycle at 100 MHz. At typ and 25 C that quarter is 47.16 fJ. A hand calculation from the extracted netlist, summing C V^2 over the nets that switch with the wiring, junction and gate capacitance of each, gave 201.6 fJ for the generator and its driver, 6.4% above the bench. P alone, with its 10 fF of wiring and the gates of MN2 and MN5 in four flops, takes 92.9 fJ of it, and the chain's long-channel gates make clkb and slow the next largest nets.
+.. list-table:: Earliest change of D without a wrong capture at slow and 125 C
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - middle channels (um)
+     - VDDL 0.765 V (ps)
+     - VDDL 0.81 V (ps)
+   * - 0.36
+     - 560 to 580
+     - 560 to 580
+   * - 0.32
+     - 520 to 530
+     - 530 to 540
+   * - 0.30
+     - 505 to 510
+     - 515 to 520
+
+With 0.30 um channels the row pulse_hold therefore holds with 40 to 55 ps to spare at those VDDL. On the 0.36 um channels at VDDL 0.72 V the same kind of copies at commit 8a47d65 put the earliest passing change between 550 and 560 ps. With the edges of sg13g2_inv_4 and D toggling at every edge, at commit ae37fad, 480 ps gave 8 wrong captures and 500 ps none at slow, 125 C and VDDL 0.72 V, so the flop's hold after P falls was about -180 to -200 ps there. The row judges the extracted cells.
+
+A generator serves four flops, so a quarter of its energy counts against each flop's lcfff_energy row of at most 120 fJ a cycle at 100 MHz. At typ and 25 C that quarter is 45.89 fJ. A hand calculation from the extracted netlist of the 0.36 um channels, summing C V^2 over the nets that switch with the wiring, junction and gate capacitance of each, gave 201.6 fJ for the generator and its driver, 6.4% above the bench on that cell. P alone, with its 10 fF of wiring and the gates of MN2 and MN5 in four flops, takes 92.9 fJ of it, and the chain's long-channel gates make clkb and slow the next largest nets.
 
 The VDDL island of uc_lcfff_x1
 ------------------------------
