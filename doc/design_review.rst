@@ -430,7 +430,7 @@ One reviewer who had no part in the change read the resized schematic, the 27-si
      - serious
      - At slow, 125 C and VDDL 0.72 V the least D-to-Q of the extracted cell for a falling D is 897 ps, against 733 ps on the schematic, and the lcfff_dq row allows 800 ps. For a rising D it is 787 ps. A scratch deck swept D's arrival in 50 ps steps on the trapezoid of that point (406.75 ps wide, 151 ps rise, 200 ps fall) and took the least time from D to Q (50% to 50%) among correct captures. The same sweep with uc_pgen2_x1 driving P gave 900 ps extracted and 744 ps on the schematic, each the worse of the two clock edges. MN4 grew to 1.5 um while the input inverter kept MP10 at 0.5 um and MN10 at 0.3 um, and db runs 5.0 um on Metal2 from MN10 to MN4 over its own 2.5 um of Metal1, both beside the VSS rail, with 2.05 fF of wiring, 1.37 fF of it to VSS. With db's wiring capacitors removed from the extracted netlist the figure is 775 ps, and with S's removed 855 ps. At slow, -40 C and 0.67 V db rises 716 ps after D in the extracted cell against 418 ps in the schematic before the resizing, and a 0 is written only when D crosses 50% at least 1110 ps before P does, against 660 ps on the schematic. On the cell of commit d845ed0 on main, after the second arrangement around S, the trapezoid sweep gives 890 ps.
      - Shorten db. Place MN4 and MN5 beside the island's drain, or take db once from the island to MN4 on the shortest track, and widen the input inverter (MP10 in two fingers in the island) if the wire stays long. The lcfff bench's dq_ps of at most 800 ps at slow on the extracted cell shows it gone, and until that bench exists the same scratch sweep.
-     - Open, with the layout changed. At commit f8cdba2 MN10 shares its source with MN4, db runs on one Metal2 track and MP10 is two fingers of 0.35 um, and the cell is 28 sites. db's wiring fell from 2.05 to 1.07 fF. The same scratch sweep on the extracted cell gave 771.7 ps for a rising D and 782.0 ps for a falling D, against 719.1 and 696.6 ps on the schematic. It stays on the pending list until the lcfff bench judges lcfff_dq, because the real generator's pulse added about 10 ps over the trapezoid in the reviewer's runs.
+     - Open, with the layout changed. At commit f8cdba2 MN10 shares its source with MN4, db runs on one Metal2 track and MP10 is two fingers of 0.35 um, and the cell is 28 sites. db's wiring fell from 2.05 to 1.07 fF. The same scratch sweep on the extracted cell gave 771.7 ps for a rising D and 782.0 ps for a falling D, against 719.1 and 696.6 ps on the schematic. It stays on the pending list until the lcfff bench judges lcfff_dq, because the real generator's pulse added about 10 ps over the trapezoid in the reviewer's runs. The lcfff bench now judges it. At VDDL 0.72 V its dq_ps at slow and 125 C was 805.86 ps with the 0.36 um generator (signoff run at commit 6eb1380) and 804.97 ps with the 0.30 um one (the VDDL sweep at commit 1405755), a falling D before the falling clock edge, and at VDDL 0.765 V it was 747.82 ps.
    * - L2
      - serious
      - ``signoff run signoff/uccelldecks.toml --only spec`` fails at commit a3f9380, because nothing fails under four rows of signoff/pending (lcfff_errors, lcfff_errors_low_vddl, write_margin and write_margin_low_vddl). The dense cell meets all four at both corners and three temperatures, with least write margins of 1.973 and 1.489 at slow and -40 C, so any whole run of the merge ends in SIGNOFF FAIL rather than OPEN.
