@@ -470,10 +470,10 @@ def test_sweep_refuses_other_candidates(project, argument):
 
 
 @pytest.mark.parametrize("process", ["ff", "nokit"])
-def test_header_for_a_process_without_sections_fails(process):
+def test_header_for_a_process_without_sections_fails(process, tmp_path):
     corner = config.Corner("typ", process, 1.2, 25)
     with pytest.raises(SweepError, match="not one of tt, ss"):
-        run.header(run.Job(0.80, corner, 25, run.BENCHES[0]), "/opt/pdk")
+        run.header(run.Job(0.80, corner, 25, run.BENCHES[0]), tmp_path)
 
 
 # The one ngspice run of the run path, static_lcfff on the schematic at typ, 0.80 V and 25 C.
