@@ -265,7 +265,7 @@ Write widths of uc_lcfff_x1
 
 The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0, each from the opposite stored state. An sg13g2_inv_1 on the trial's VDDL drives D, and its input changes to the opposite bit when the trial's pulse is back at 0 V, so that a write left unfinished when P falls does not count. Through the inverter, D at the cell's pin changes later than its source. A write counts when Q lies within 10% of the new rail 2 ns after the last pulse of the deck ends.
 
-The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C. The table gives the figures at slow and -40 C of the signoff run named under Cell sizes.
+The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C, with VDDL 50 mV below the slow corner's. The architecture named 0.67 V from the provisional slow VDDL of 0.72 V, and since the VDDL sweep the rows run at 0.715 V. The table gives the figures at slow, -40 C and 0.67 V of the signoff run named under Cell sizes, with the 0.36 um generator.
 
 .. list-table::
    :header-rows: 1
