@@ -44,7 +44,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - The rule for picking VDDL ("lowest passing step with one step below passing") contradicts itself. Its working reading never simulates the slow points or the low-VDDL points that the specification's rows judge, so those points lie below the last proven one.
      - For each candidate v the sweep simulates typ at v and v - 0.05 V and slow at 0.9 v and 0.9 v - 0.05 V, for both flops at three temperatures. The typical VDDL is the lowest v at which all of them pass.
      - A picker test on made-up pass and fail tables. The project's VDDL document tabulates the four points. ``signoff run --only spec`` passes errors_low_vddl at slow.
-     - Partly closed. ``make sweep`` runs the four points of uc_lcfff_x1 for each candidate at three temperatures, and tests/test_sweep.py holds the picker to made-up pass and fail tables in both orders and to a point each side of every limit. The project's VDDL document tabulates the points of uc_lcfff_x1. With the lcfff bench, the run at commit e25345f found no candidate that uc_lcfff_x1 passes. The pick waits for that and for uc_lcsa_x1, and the run of ``signoff run --only spec`` for the chosen VDDL.
+     - Closed. ``uccelldecks sweep --workers 6`` at commit a2ef8f8 ran the four points of uc_lcfff_x1 and the two of uc_lcsa_x1 for every candidate at three temperatures and picked 0.85 V, and the project's VDDL document tabulates the points. tests/test_sweep.py holds the picker to made-up pass and fail tables in both orders and to a point each side of every limit. With the corners at 0.85 and 0.765 V, the signoff run of CI at commit ecbd65f met lcfff_errors_low_vddl at slow.
    * - R6
      - serious
      - The VDDL-on-rail fault merges VDDL with the VDD rail, and KLayout names the merged net "VDD,VDDL". A lookup of net VDDL fails and the deck exits 2, which signoff does not count as a catch. ``--supplies VDDH,VDDL`` also names a net VDDH that no GDS has.
@@ -128,7 +128,7 @@ A closed finding names the run that closed it. That run is signoff 1.6c, started
      - The plan moved the swept VDDL into the lock, which the project cannot edit. The picker also judged uc_lcsa_x1 at low-VDDL points that no row judges, so the rival cell could set VDDL.
      - The corners stay in the project's configuration, citing the project's VDDL document, until the specification is revised. The picker judges exactly the rows' points, with uc_lcsa_x1 at the typical and slow VDDL only.
      - ``signoff run --only lock`` passes after the sweep, and a picker test where only an lcsa low-VDDL point fails.
-     - Partly closed. The picker judges uc_lcsa_x1 at the typical and slow VDDL only, and tests/test_sweep.py has a table where only lcsa low-VDDL points fail and the pick does not move. The corners stay in the project's configuration. The lock part waits for the chosen VDDL.
+     - Closed. The picker judges uc_lcsa_x1 at the typical and slow VDDL only, and tests/test_sweep.py has a table where only lcsa low-VDDL points fail and the pick does not move. The corners stay in the project's configuration, citing the project's VDDL document, and the signoff run of CI at commit ecbd65f passed lock.
 
 Cases from the second review
 ----------------------------
