@@ -263,7 +263,7 @@ The kit's DRC deck treats each transistor's Activ as one conductor, so it does n
 Write widths of uc_lcfff_x1
 ---------------------------
 
-The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0, each from the opposite stored state. An sg13g2_inv_1 on the trial's VDDL drives D, and its input changes to the opposite bit when the trial's pulse is back at 0 V, so that a write left unfinished when P falls does not count. Through the inverter, D at the cell's pin changes later than its source. A write counts when Q lies within 10% of the new rail 2 ns after the last pulse of the deck ends.
+The lcfff_write bench shapes a trapezoid after the narrower pulse of uc_pgen2_x1 driving four flops and finds by bisection the least width at which uc_lcfff_x1 writes a 1 and a 0, each from the opposite stored state. A trial narrower than the pulse's edges allow at its peak is a triangle with the pulse's slopes, whose peak falls until its width at 50% of VDDH is the trial's width. With both edges shortened at full height instead, the extracted write of a 1 exceeds 1.3 times the schematic's. A copy of the bench at commit 6e75954 that shapes its trials so, run outside the repository, gave a write1_ratio_low_vddl of 1.3731 at slow, -40 C and VDDL 0.715 V. An sg13g2_inv_1 on the trial's VDDL drives D, and its input changes to the opposite bit when the trial's pulse is back at 0 V, so that a write left unfinished when P falls does not count. Through the inverter, D at the cell's pin changes later than its source. A write counts when Q lies within 10% of the new rail 2 ns after the last pulse of the deck ends.
 
 The architecture bounds the extracted width at ss, -40 C and VDDL 0.67 V, the slow corner's 0.72 V less 50 mV, to at most 330 ps, and to at most 1.3 times the schematic's as a check on the layout alone. The bench therefore also runs the trials at the lower VDDL on the schematic cells/uc_lcfff_x1.cdl, with the same kit models, in the same decks and on the trapezoid of the extracted generator. It prints the schematic's widths as write1_schematic_low_vddl_ps and write0_schematic_low_vddl_ps, and the extracted width over the schematic's as write1_ratio_low_vddl and write0_ratio_low_vddl. The rows write1_low_vddl, write0_low_vddl, write1_ratio_low_vddl and write0_ratio_low_vddl hold these bounds at slow and -40 C, with VDDL 50 mV below the slow corner's. The architecture named 0.67 V from the provisional slow VDDL of 0.72 V, and since the VDDL sweep the rows run at 0.715 V. The table gives the figures at slow, -40 C and 0.67 V of the signoff run named under Cell sizes, with the 0.36 um generator.
 
@@ -351,6 +351,9 @@ The lcfff and dfrbp benches measure the figures of the specification's lcfff and
    * - start state
      - S and Qb set with .ic
      - net5 and net2 of the kit's netlist set with .ic
+   * - sources
+     - ideal ramps of 50 ps at the inputs of the clock driver and of each data driver
+     - ideal ramps of 50 ps at the inputs of the clock driver and of each data driver
 
 The pattern runs 16 clock cycles. Each D changes a quarter period before an edge at every other capture, so it toggles at half of the captures. Two flops change before rising edges and, in the double-edge flop, the other two before falling edges. Flops 1 and 3 take the complement of flops 0 and 2. Each flop starts holding the pattern's last bit, so that the 16 cycles repeat. A capture is correct when Q lies within 10% of VDDH of the rail that D stood at, as the next edge leaves the clock source. The clock driver, the generator and the data drivers have supplies of their own, and a quarter of each is charged to each flop.
 
@@ -379,9 +382,11 @@ A golden-section search of eight evaluations finds the least D-to-Q of each case
 
 The runs of the fmax bisection judge captures alone and take steps of up to a 200th of the period, but no less than 10 ps, where the pattern run takes 10 ps. At 50 MHz and slow on the extracted cells, the longer steps ran the pattern five to six times faster and read every capture within 1 uV of 10 ps steps, in copies of the bench's decks run outside it.
 
+fmax holds for these sources. With an sg13g2_inv_1 ahead of the clock driver and of each data driver, the pattern fails at 400 MHz at slow. In copies of the fmax bisection's pattern decks at commit 6e75954, run outside the repository on the extracted cells at slow and 125 C with VDDL 0.765 V, each added inverter on the supply of the driver it feeds and the sources inverted so that the pattern is unchanged, 16 captures were wrong at 380, 390 and 400 MHz and none at 100 and 300 MHz. The same decks with the bench's sources counted none at all five rates.
+
 tests/test_flopbench.py checks each figure that signoff does not simulate again against a second simulation on the schematics. Adding 50 fF to each Q raised energy_cell_fj by 35.90 fJ at typ over the eight cycles that the test runs, and by 35.98 fJ over the bench's 16 cycles in the same test at commit a521eb0, against C V^2 / 2 = 36.00 fJ for a Q that rises every other cycle. It left the other parts of the energy within 0.01%. A DC operating point of one flop in each D/Q state with P at 0 V matched the bench's leakage at slow within 0.001%. A plain transient with D falling at the offset that the search found for a falling D before the rising edge gave the same 416.73 ps at typ. The tests also run the search and the bisection on made-up functions.
 
-The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrbp -j 2`` with signoff 1.6c at commit 27e9652, on the extracted netlists of the cells that ``make cells`` built, with the run time of each bench at each corner. signoff ran the two corners of a bench side by side on two cores, and the whole command took 9 min 27 s.
+The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrbp -j 2`` with signoff 1.6c at commit 27e9652, where the corners set VDDL to 0.80 V typical and 0.72 V slow, on the extracted netlists of the cells that ``make cells`` built, with the run time of each bench at each corner. signoff ran the two corners of a bench side by side on two cores, and the whole command took 9 min 27 s.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +427,7 @@ The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrb
      - 805.86
      - 478.98
      - 779.26
-     - lcfff_dq at most 800, missed at slow
+     - lcfff_dq at most 800, missed at slow at this VDDL and met at 747.82 ps at the present slow corner, see the document VDDL, section The typical VDDL
    * - fmax_mhz
      - 631.93
      - 401.46
@@ -518,6 +523,8 @@ In the run named under Cell sizes the cell passes drc, abutment, lvs, pex, lef, 
 
 ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --at temp=-40,25,125`` at commit aa5e2a4 simulates the extracted cell and counts no wrong capture at typ and slow at all three temperatures, and ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counts none at either VDDL.
 
+These runs drive the clock driver from an ideal 50 ps ramp. With an sg13g2_inv_1 on VDDL ahead of it and of each data driver, and the sources inverted so that the pattern is unchanged, a copy of the lcsa_capture deck at commit 6e75954 counted 34 wrong captures of 64 on the extracted cell at slow, -40 C and VDDL 0.62 V, and none at 0.67 and 0.715 V. The lcsa bench's pattern at 200 MHz with the same inverters counted no wrong capture at slow, -40 C and VDDL 0.715 V.
+
 The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of the lcsa_capture decks that signoff sim wrote at slow and 125 C and at typ and 25 C, outside the repository and run with ngspice at commit aa5e2a4, write out CLK and the four Q, with the schematic's kit inverters as drivers in both and either the schematic flop or the extracted one. The delay runs from CLK rising through 50% of VDDL to Q crossing 50% of VDDH, and the table gives the mean over the 14 transitions of each sense, whose spread is within 50 ps of the mean.
 
 .. list-table::
@@ -552,7 +559,7 @@ The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of 
 
 The schematic's devices take the kit model's default pre_layout=1, with an allowance for overlap capacitance, and the extracted ones pre_layout=0 with the drawn wiring, so the ratio is not the wiring's share alone.
 
-The lcsa bench runs uc_lcsa_x1 on the workload and with the methods of the lcfff and dfrbp benches, four flops at 200 MHz with CLK and D from kit inverters on VDDL. Its D-to-Q is the least over the D arrival time, which may lie after CLK's edge at the pin because the level shifter delays clkh. The table gives its figures in the signoff run named under Cell sizes.
+The lcsa bench runs uc_lcsa_x1 on the workload and with the methods of the lcfff and dfrbp benches, four flops at 200 MHz with CLK and D from kit inverters on VDDL. Its D-to-Q is the least over the D arrival time, which may lie after CLK's edge at the pin because the level shifter delays clkh. The table gives its figures in the signoff run named under Cell sizes, where the corners set VDDL to 0.80 V typical and 0.72 V slow.
 
 .. list-table::
    :header-rows: 1
