@@ -427,7 +427,7 @@ The table gives the figures of ``signoff sim signoff/uccelldecks.toml lcfff dfrb
      - 805.86
      - 478.98
      - 779.26
-     - lcfff_dq at most 800, missed at slow at this VDDL and met at 747.82 ps at the present slow corner, see the document VDDL, section The typical VDDL
+     - lcfff_dq at most 800, missed at slow at this VDDL, and met at 747.82 ps at the present slow corner in the sweep at commit a2ef8f8 that the document VDDL gives
    * - fmax_mhz
      - 631.93
      - 401.46
