@@ -523,7 +523,7 @@ In the run named under Cell sizes the cell passes drc, abutment, lvs, pex, lef, 
 
 ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --at temp=-40,25,125`` at commit aa5e2a4 simulates the extracted cell and counts no wrong capture at typ and slow at all three temperatures, and ``signoff sim signoff/uccelldecks.toml lcsa_capture -j 2 --corner slow --at temp=-40 --at vddl=0.62,0.67`` counts none at either VDDL.
 
-These runs drive the clock driver from an ideal 50 ps ramp. With an sg13g2_inv_1 on VDDL ahead of it and of each data driver, and the sources inverted so that the pattern is unchanged, a copy of the lcsa_capture deck at commit 6e75954 counted 34 wrong captures of 64 on the extracted cell at slow, -40 C and VDDL 0.62 V, and none at 0.67 and 0.715 V. The lcsa bench's pattern at 200 MHz with the same inverters counted no wrong capture at slow, -40 C and VDDL 0.715 V.
+These runs drive the clock driver from an ideal 50 ps ramp. With an sg13g2_inv_1 on VDDL ahead of it and of each data driver, and the sources inverted so that the pattern is unchanged, a copy of the lcsa_capture deck at commit 6e75954 counted 34 wrong captures of 64 on the extracted cell at slow, -40 C and VDDL 0.62 V, and none at 0.67 and 0.715 V. A copy of the lcsa bench's pattern deck at 200 MHz at the same commit, with the same inverters, counted no wrong capture at slow, -40 C and VDDL 0.715 V.
 
 The delay from CLK to Q is a scratch measurement, not a bench figure. Copies of the lcsa_capture decks that signoff sim wrote at slow and 125 C and at typ and 25 C, outside the repository and run with ngspice at commit aa5e2a4, write out CLK and the four Q, with the schematic's kit inverters as drivers in both and either the schematic flop or the extracted one. The delay runs from CLK rising through 50% of VDDL to Q crossing 50% of VDDH, and the table gives the mean over the 14 transitions of each sense, whose spread is within 50 ps of the mean.
 
